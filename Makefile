@@ -1,0 +1,37 @@
+# loupe-discharge-cdc
+
+PYTHON ?= python3
+CORNER ?= tt
+RTL = rtl/cdc_clock_gate.sv rtl/cdc_ctrl.sv rtl/cdc_ctrl_cosim.sv
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test check convert convert-2p2 frontend-ss-cold sensor-faults clean
+
+all: build/rtl/cdc_ctrl.vvp
+
+# Icarus image that ngspice runs through d_cosim
+build/rtl/cdc_ctrl.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s cdc_ctrl_cosim $(RTL)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Tests, then every sign-off configuration, then what stays open
+check: test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# One 5 pF conversion at the typical corner
+convert: all
+	signoff sim signoff/cdc.toml convert --corner $(CORNER) | grep -E "code|count|fine|done_us|cpu_seconds|row|Error"
+
+# Recorded runs, too long or too special for CI
+convert-2p2: all
+	signoff sim signoff/cdc.toml convert --corner tt --at cx=2.2p
+
+frontend-ss-cold: all
+	signoff sim signoff/cdc.toml frontend --corner ss_cold
+
+clean:
+	rm -rf build

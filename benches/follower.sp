@@ -1,0 +1,140 @@
+* Follower loop gain
+.include ../analog/cdc_bias.sp
+.include ../analog/cdc_string.sp
+.include ../analog/cdc_follower.sp
+
+.param cload=2p
+
+* Supply and bias currents
+vsupply vdd 0 {vdd}
+ibias_main vdd ibias_main 1u
+ibias_cal vdd ibias_cal 1u
+ibias_gm vdd ibias_gm 1u
+xbias_main vdd 0 ibias_main tail_vref tail_vearly cdc_bias
+xbias_cal vdd 0 ibias_cal tail_vref_cal vdd cdc_bias
+xbias_gm vdd 0 ibias_gm tail_gm vdd cdc_bias
+
+* Strings at the trim ends
+* Vref runs from code 0 (lowest tail voltage) and Vearly from code 31 (least output headroom)
+rtrim_low trim_low 0 1k
+rtrim_high trim_high vdd 1k
+xstring_low vdd 0 trim_low trim_low trim_low trim_low trim_low vref_tap vearly_tap_unused cdc_string
+xstring_high vdd 0 trim_high trim_high trim_high trim_high trim_high vref_tap_unused vearly_tap cdc_string
+cunused_low vearly_tap_unused 0 0.1p
+cunused_high vref_tap_unused 0 0.1p
+
+* Vref follower, loop broken at inn
+xfollower_vref vdd 0 vref_tap inn_vref out_vref tail_vref_sense cdc_follower
+vsense_vref tail_vref_sense tail_vref 0
+vinj_vref inn_vref out_vref dc 0 ac 0
+xdecouple_vref out_vref 0 cap_cmim w=36.5u l=36.5u
+cload_vref out_vref 0 {cload}
+
+* Vearly follower, loop broken at inn
+xfollower_vearly vdd 0 vearly_tap inn_vearly out_vearly tail_vearly_sense cdc_follower
+vsense_vearly tail_vearly_sense tail_vearly 0
+vinj_vearly inn_vearly out_vearly dc 0 ac 0
+xdecouple_vearly out_vearly 0 cap_cmim w=51.6u l=51.6u
+cload_vearly out_vearly 0 {cload}
+
+* Vref follower on its calibration load
+xfollower_vref_cal vdd 0 vref_tap inn_vref_cal out_vref_cal tail_vref_cal cdc_follower
+vinj_vref_cal inn_vref_cal out_vref_cal dc 0 ac 0
+xdecouple_vref_cal out_vref_cal 0 cap_cmim w=36.5u l=36.5u
+cpad out_vref_cal 0 0.5p
+rseries out_vref_cal sensor 1k
+csensor sensor 0 8p
+
+* Vref follower transconductance
+* The 1 F capacitor holds the output at AC ground while the loop sets the operating point
+xfollower_gm vdd 0 inp_gm out_gm out_gm tail_gm cdc_follower
+vinj_gm inp_gm vref_tap dc 0 ac 0
+cshort out_gm short_sense 1
+vshort short_sense 0 0
+
+.control
+save v(vref_tap) v(vearly_tap) v(out_vref) v(inn_vref) v(out_vearly) v(inn_vearly)
++ v(out_vref_cal) v(inn_vref_cal) v(tail_vref) v(tail_vearly) i(vshort) i(vsense_vref) i(vsense_vearly)
+op
+
+* Report offsets, tail currents and headroom
+let offset_vref = (v(out_vref) - v(vref_tap))*1e3
+let offset_vearly = (v(out_vearly) - v(vearly_tap))*1e3
+let tail_vref_v = v(tail_vref)
+let tail_vearly_v = v(tail_vearly)
+echo "offset_vref_mv = $&offset_vref"
+echo "offset_vearly_mv = $&offset_vearly"
+echo "tail_vref_v = $&tail_vref_v"
+echo "tail_vearly_v = $&tail_vearly_v"
+let tail_vref_ua = i(vsense_vref)*1e6
+let tail_vearly_ua = i(vsense_vearly)*1e6
+echo "tail_vref_ua = $&tail_vref_ua"
+echo "tail_vearly_ua = $&tail_vearly_ua"
+
+* Measure each loop alone
+foreach name vref vearly vref_cal
+  alter vinj_vref acmag=0
+  alter vinj_vearly acmag=0
+  alter vinj_vref_cal acmag=0
+  alter vinj_gm acmag=0
+  alter vinj_{$name} acmag=1
+  ac dec 50 1 1g
+
+  * Form the loop gain and unwrap its phase from DC
+  * A loop that is positive feedback at DC starts at -180 degrees, so its margin is at or below zero
+  let loop = -v(out_{$name})/v(inn_{$name})
+  let magnitude = mag(loop)
+  let phase = cph(loop)*180/pi
+  let phase_dc = phase[0]
+  if phase_dc > 90
+    let phase = phase - 360
+  end
+
+  * Find the unity-gain crossing
+  let points = length(magnitude)
+  let index = 0
+  let found = 0
+  while index < points
+    let m = magnitude[index]
+    if m < 1
+      let found = 1
+      break
+    end
+    let index = index + 1
+  end
+
+  * Interpolate the phase at the crossing in log magnitude
+  if found = 1
+    if index = 0
+      let phase_cross = phase[0]
+    else
+      let below = index - 1
+      let m_above = magnitude[below]
+      let m_below = magnitude[index]
+      let p_above = phase[below]
+      let p_below = phase[index]
+      let fraction = log10(m_above)/(log10(m_above) - log10(m_below))
+      let phase_cross = p_above + fraction*(p_below - p_above)
+    end
+    let margin = 180 + phase_cross
+    let crossing = frequency[index]
+    let unity_mhz = real(crossing)/1e6
+    echo "pm_{$name}_deg = $&margin"
+    echo "unity_{$name}_mhz = $&unity_mhz"
+  else
+    echo "error: no unity-gain crossing of the {$name} loop up to 1 GHz"
+  end
+
+  * Report the DC loop gain
+  let gain_db = 20*log10(magnitude[0])
+  echo "gain_{$name}_db = $&gain_db"
+end
+
+* Measure the transconductance at 1 Hz
+alter vinj_vref_cal acmag=0
+alter vinj_gm acmag=1
+ac lin 1 1 1
+let gm_vref_us = mag(i(vshort))*1e6
+echo "gm_vref_us = $&gm_vref_us"
+.endc
+.end

@@ -1,0 +1,72 @@
+* Reference string taps and noise
+.include ../analog/cdc_bias.sp
+.include ../analog/cdc_string.sp
+.include ../analog/cdc_follower.sp
+
+* Supply and bias currents
+vsupply vdd 0 {vdd} ac 1
+vsense_string vdd vdd_code16 0
+ibias_code0 vdd ibias_code0 1u
+ibias_code16 vdd ibias_code16 1u
+ibias_code31 vdd ibias_code31 1u
+
+* Trim codes through pin resistance
+rtrim_low trim_low 0 1k
+rtrim_high trim_high vdd 1k
+
+* Strings at codes 0, 16 and 31
+xstring_code0 vdd 0 trim_low trim_low trim_low trim_low trim_low vref_code0 vearly_code0 cdc_string
+xstring_code16 vdd_code16 0 trim_low trim_low trim_low trim_low trim_high vref_code16 vearly_code16 cdc_string
+xstring_code31 vdd 0 trim_high trim_high trim_high trim_high trim_high vref_code31 vearly_code31 cdc_string
+
+* Followers on every tap
+xbias_code0 vdd 0 ibias_code0 tail_vref_code0 tail_vearly_code0 cdc_bias
+xbias_code16 vdd 0 ibias_code16 tail_vref_code16 tail_vearly_code16 cdc_bias
+xbias_code31 vdd 0 ibias_code31 tail_vref_code31 tail_vearly_code31 cdc_bias
+xfollower_vref_code0 vdd 0 vref_code0 out_vref_code0 out_vref_code0 tail_vref_code0 cdc_follower
+xfollower_vearly_code0 vdd 0 vearly_code0 out_vearly_code0 out_vearly_code0 tail_vearly_code0 cdc_follower
+xfollower_vref_code16 vdd 0 vref_code16 out_vref_code16 out_vref_code16 tail_vref_code16 cdc_follower
+xfollower_vearly_code16 vdd 0 vearly_code16 out_vearly_code16 out_vearly_code16 tail_vearly_code16 cdc_follower
+xfollower_vref_code31 vdd 0 vref_code31 out_vref_code31 out_vref_code31 tail_vref_code31 cdc_follower
+xfollower_vearly_code31 vdd 0 vearly_code31 out_vearly_code31 out_vearly_code31 tail_vearly_code31 cdc_follower
+xdecouple_vref_code0 out_vref_code0 0 cap_cmim w=36.5u l=36.5u
+xdecouple_vearly_code0 out_vearly_code0 0 cap_cmim w=51.6u l=51.6u
+xdecouple_vref_code16 out_vref_code16 0 cap_cmim w=36.5u l=36.5u
+xdecouple_vearly_code16 out_vearly_code16 0 cap_cmim w=51.6u l=51.6u
+xdecouple_vref_code31 out_vref_code31 0 cap_cmim w=36.5u l=36.5u
+xdecouple_vearly_code31 out_vearly_code31 0 cap_cmim w=51.6u l=51.6u
+
+.control
+save v(vdd) v(vref_code0) v(vearly_code0) v(vref_code16) v(vearly_code16)
++ v(vref_code31) v(vearly_code31) i(vsense_string) onoise_spectrum onoise_total
+op
+
+* Report tap ratios
+let supply = v(vdd)
+foreach code 0 16 31
+  let kref = v(vref_code{$code})/supply
+  let kearly = v(vearly_code{$code})/supply
+  echo "kref_code{$code} = $&kref"
+  echo "kearly_code{$code} = $&kearly"
+end
+let step_ref = (v(vref_code31) - v(vref_code0))/(31*supply)
+let offset_early = (v(vearly_code16) - v(vref_code16))/supply
+echo "kref_step = $&step_ref"
+echo "kearly_offset = $&offset_early"
+
+* Report the string current at code 16
+let istring_ua = i(vsense_string)*1e6
+echo "istring_ua = $&istring_ua"
+
+* Integrate the Vref tap noise from 1 Hz to 1 GHz
+* Thermal noise of the string sets the density at 10 kHz, about sqrt(4kT 130 kOhm) at 27 C
+noise v(vref_code16) vsupply dec 20 1 1g
+setplot noise1
+let density = onoise_spectrum
+let density_10k = density[80]*1e9
+echo "noise_density_vref_nv = $&density_10k"
+setplot noise2
+let noise_vref_uv = onoise_total*1e6
+echo "noise_vref_uv = $&noise_vref_uv"
+.endc
+.end

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The converter's plan was reviewed before design work by working concrete cases through it: headroom,
+range, stability and start-up at the worst corner, the controller's sequences, and the CPU time of the
+longest run. Each finding below had a failing case, and the plan was changed to remove it. A second
+reading of the plan gave the cases S1 to S3. The last column names the test or run that covers each
+finding today. Where that column says pending, the finding's part is not built yet and its key stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A reading equal to out1 stops the discharge with a fine code of 256, which wraps to 0 and
+       drops the code by one count. About one conversion in 30 hits it with an integer out1.
+     - high
+     - The crossing is the first reading greater than out1, and out1 keeps 4 fraction bits. The
+       model, the controller and every bench use this one definition.
+     - Controller testbench, case ``tie at the crossing``; an at-least comparison fails it.
+   * - R2
+     - At 2.2 pF and tt a TDC armed by the comparator starts only after the step before the crossing,
+       so the crossing has no previous reading and the code errs by up to a count.
+     - high
+     - The TDC is armed at every measured edge, its start is gated by the inverted stop, and the
+       comparator's decision is registered as each reading's valid bit.
+     - ``make convert-2p2`` (recorded); testbench case ``crossing without a valid previous reading``.
+   * - R3
+     - Without a clear between steps the last calibration reading is still held at the first
+       discharge step, and half the conversions stop there with count 0.
+     - high
+     - The counter, correction latch, sampling flip-flops and stop flag are cleared in the low clock
+       phase after each sample.
+     - ``tdc`` bench (consecutive readings with the clear); ``convert`` bench.
+   * - R4
+     - At ss_cold and 2 pF the deciding reading is taken near 0.70 V, where the chain takes up to
+       124 ns against a 90 ns deadline, and the turn counter wraps.
+     - high
+     - One discharge step takes two clock periods, so each chain edge has 200 ns; the edge and its
+       reading must finish within 180 ns at the lowest read Vcx; the TDC range is 1.2 times the
+       longest reading, with a 7-bit turn counter and a sticky overflow bit.
+     - ``frontend`` bench at ss_cold, ``deadline_ns`` (``make frontend-ss-cold``, recorded);
+       ``linearity`` at ss_cold.
+   * - R5
+     - At ss_cold a stage load reaches only 83 to 86% of Vcx before the clearing edge, so the charge
+       per step depends on speed and the reference code moves by 1.4 to 2.3%.
+     - high
+     - 200 ns per chain edge, and every stage load settles within 0.1% of its rail before the
+       opposite edge at the lowest read Vcx at ss_cold.
+     - ``frontend`` bench at ss_cold, ``settled_pct`` (recorded); ``refcap`` row (pending).
+   * - R6
+     - With 60 uS at 85 C the Vref follower leaves 0.114, 0.075 and 0.037 counts before each
+       calibration edge at 85, 27 and -40 C, which moves the trimmed reference code by 0.5%.
+     - high
+     - Vref follower gm of at least 100 uS at 85 C on an 8 uA tail, and the term added to the
+       reference-code budget.
+     - ``follower`` bench, ``gm_vref_us`` at ff_hot; ``refcap`` row (pending).
+   * - R7
+     - Per-edge jitter grows by about 1.29 from tt to ff_hot, so the 8 fF resolution closed at tt
+       alone reaches 8.4 fF at ff_hot.
+     - medium
+     - The jitter allowance is set at ff_hot, and S is at least 1.25 TDC LSB per mV at every corner.
+     - ``frontend`` bench, ``s_ps_per_mv`` at every corner; resolution row of the model (pending).
+   * - R8
+     - 150 free-running flip-flops take 24 uW at 5 MHz, which brings the total to 53 to 58 uW.
+     - medium
+     - Clock gates per phase; only the sequencer runs free.
+     - ``power`` row; the logic share from OpenSTA is pending.
+   * - R9
+     - A conversion takes 4 to 20 CPU-minutes, so three in one run exceed a bench's time-out and CI
+       exceeds its aim.
+     - medium
+     - One conversion per ngspice run; the linearity bench is a command of three runs; each bench sets
+       its time-out; the CPU time is measured and recorded.
+     - CPU seconds printed by every whole-converter run (``cpu_seconds``); ``doc/records.rst``.
+   * - R10
+     - The follower residual and the interpolation ripple each exceed the 0.25% stretch INL.
+     - medium
+     - Larger gm and two-period steps; the code assembly may correct the curvature from r(m-2).
+     - Model INL over 61 points (pending).
+   * - R11
+     - A shorted or open sensor gives count 0 or 1 with done.
+     - medium
+     - A reading without a stop edge or with the overflow bit is invalid; an invalid calibration gives
+       all zeros, and an invalid discharge reading or a crossing without a valid previous reading
+       gives all ones.
+     - Testbench cases for invalid readings; transistor runs of the open and shorted sensor (pending).
+   * - R12
+     - The 2 pF Vref decoupling capacitor sits on vcx during calibration only.
+     - low
+     - None in the circuit: the result is an offset nearly linear in Cx, which the trim absorbs.
+     - ``linearity`` and ``refcap`` rows.
+   * - S1
+     - A step-clock divider that sees only clk can restart out of phase with the sequencer after a
+       reset, so the chain falls where a measured edge is expected and every result is all zeros.
+     - high
+     - The chain input is the sequencer's own phase bit; the front end holds no divider.
+     - Testbench cases ``after reset N clocks into a conversion``, at odd and even N.
+   * - S2
+     - In calibration the measured edge draws part of its charge from the follower and its
+       decoupling capacitor, in discharge from the capacitor alone, and the difference drifts by
+       about 0.4% of the reference code over temperature.
+     - high
+     - Still open: the follower is to be disconnected before each measured calibration edge, with
+       longer calibration steps so that Vref settles.
+     - ``refcap`` row (pending).
+   * - S3
+     - A change of ref_sel during a conversion leaves it unclear whether the next done carries the
+       old input's code.
+     - medium
+     - A change of ref_sel aborts the conversion without done and restarts at the 24-period settle;
+       the next done belongs to the new input.
+     - Testbench cases ``to the reference in phase N`` and ``to the sensor in phase N``, in every
+       phase.

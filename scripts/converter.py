@@ -1,0 +1,101 @@
+"""Whole-converter runs for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from metrics import code_from_outputs
+from spice_values import analysis_seconds, need, read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = re.compile(r"""^\s*\.include\s+['"]?([^'"\s]+)""", re.I)
+COSIM = re.compile(r'sim_args=\["\$ROOT/build/rtl/cdc_ctrl\.vvp"\]')
+CONTROLLER = ROOT / "build" / "rtl" / "cdc_ctrl.vvp"
+
+
+def cells():
+    """The blocks that the configuration lists; their netlist comes from signoff."""
+    with open(ROOT / "signoff" / "cdc.toml", "rb") as handle:
+        return set(tomllib.load(handle)["library"]["cells"])
+
+
+def expand(path, skipped, parents=()):
+    """A deck's lines with the project's includes read in, less the listed blocks and the title."""
+    lines = path.read_text().splitlines()
+    if not parents:
+        lines = lines[1:]
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            yield line
+            continue
+        included = (path.parent / match[1]).resolve()
+        if included.stem in skipped:
+            continue
+        if included in parents or not included.is_file():
+            raise ValueError(f"{path}: cannot include {match[1]}")
+        yield from expand(included, skipped, (*parents, path.resolve()))
+
+
+def environment():
+    """What signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not set: {', '.join(missing)}")
+    return [Path(os.environ[name]) for name in names]
+
+
+def write_deck(folder, top, overrides, extra=()):
+    """A runnable deck: signoff's header and netlist, the bench deck, then the overrides and extra cards."""
+    header, netlist, _ = environment()
+    if not CONTROLLER.is_file():
+        raise SystemExit(f"{CONTROLLER} is missing: run make first")
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "controller.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(CONTROLLER)
+    body = "\n".join(expand(ROOT / top, cells()))
+    # ngspice lowers the case of sim_args, so the controller is linked beside the deck
+    body = COSIM.sub('sim_args=["./controller.vvp"]', body)
+    settings = "\n".join(f".param {name}={value}" for name, value in overrides.items())
+    deck = folder / "run.sp"
+    deck.write_text(f"* {top} in {folder.name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{settings}\n"
+                    + "".join(f"{line}\n" for line in extra) + ".end\n")
+    return deck
+
+
+def simulate(deck):
+    """Run ngspice on a deck in its folder and return the log, failing on any error."""
+    log = deck.with_suffix(".log")
+    print(f"running {deck.parent.name}", flush=True)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if done.returncode or errors:
+        raise SystemExit(f"ngspice failed in {deck.parent}: {errors[:2] or done.returncode}")
+    return text
+
+
+def convert(name, overrides, extra=()):
+    """One conversion of the convert bench deck; returns its figures."""
+    _, _, folder = environment()
+    text = simulate(write_deck(folder / name, "benches/convert.sp", overrides, extra))
+    values = read_values(text)
+    threshold, done_time, release = need(values, ["threshold_v", "done_time", "release_time"], name)
+    count, fine, code = code_from_outputs(values, threshold)
+    result = {"count": count, "fine": fine, "code": code, "done_us": 1e6 * (done_time - release),
+              "cpu_seconds": analysis_seconds(text, name)}
+    print(f"{name}: code {code:.4f} (count {count}, fine {fine}), done after {result['done_us']:.2f} us, "
+          f"{result['cpu_seconds']:.0f} CPU s", flush=True)
+    return result
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    raise SystemExit(1)

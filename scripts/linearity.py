@@ -1,0 +1,26 @@
+"""Endpoint INL at 2, 5 and 8 pF and the conversion time at 8 pF."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from converter import convert  # noqa: E402
+from metrics import endpoint_inl_percent  # noqa: E402
+
+CAPACITANCES_PF = [2, 5, 8]
+
+
+def main():
+    results = {}
+    for picofarads in CAPACITANCES_PF:
+        results[picofarads] = convert(f"cx_{picofarads}p", {"cx": f"{picofarads}p"})
+        print(f"code_{picofarads}p = {results[picofarads]['code']:.6f}")
+        print(f"cpu_{picofarads}p_seconds = {results[picofarads]['cpu_seconds']:.1f}")
+    inl = endpoint_inl_percent(CAPACITANCES_PF, [results[picofarads]["code"] for picofarads in CAPACITANCES_PF])
+    print(f"inl_pct = {inl:.4f}")
+    print(f"time_8p_us = {results[8]['done_us']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+"""Figures from an ngspice log."""
+
+import re
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def read_values(text):
+    """Every 'name = number' line; a later line of the same name wins."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def need(values, names, where):
+    """The named values, or an error that lists the missing ones."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{where}: no value for {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def analysis_seconds(text, where="log"):
+    """CPU seconds of the analysis, as 'rusage time' prints them."""
+    found = ANALYSIS_TIME.findall(text)
+    if not found:
+        raise ValueError(f"{where}: no 'Total analysis time' line")
+    return float(found[-1])
