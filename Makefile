@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL = rtl/cdc_clock_gate.sv rtl/cdc_ctrl.sv rtl/cdc_ctrl_cosim.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check convert convert-2p2 frontend-ss-cold sensor-faults clean
+.PHONY: all test check convert convert-2p2 frontend-ss-cold linearity power refcap sweeps clean
 
 all: build/rtl/cdc_ctrl.vvp
 
@@ -32,6 +32,14 @@ convert-2p2: all
 
 frontend-ss-cold: all
 	signoff sim signoff/cdc.toml frontend --corner ss_cold
+
+# Whole-converter sweeps, hours of CPU each, kept out of CI
+SWEEPS = sweeps/cdc_sweeps.toml
+
+linearity power refcap: all
+	signoff sim $(SWEEPS) $@
+
+sweeps: linearity power refcap
 
 clean:
 	rm -rf build

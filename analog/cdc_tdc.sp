@@ -96,11 +96,14 @@ xq qb q vdd vss cdc_tdc_inv
 
 * Sampling latch
 * Transparent while en is high, so it shows the ring at rest during clr; q is the inverse of d.
+* Only a small inverter loads the input node, so the latch follows the ring tap closely; the output
+* is taken after the hold loop.
 .subckt cdc_tdc_hold d en enb q vdd vss
 xin d l1 en enb vdd vss cdc_tdc_pass
-xq l1 q vdd vss cdc_tdc_inv
-xfb q lf vdd vss cdc_tdc_inv
+xloop l1 lb vdd vss cdc_tdc_tap
+xfb lb lf vdd vss cdc_tdc_inv
 xhold lf l1 enb en vdd vss cdc_tdc_pass
+xq lf q vdd vss cdc_tdc_inv
 .ends
 
 .subckt cdc_tdc vdd vss start stop clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
@@ -122,12 +125,16 @@ xgateb gaten gateb vdd vss cdc_tdc_inv4
 xgated gateb gate vdd vss cdc_tdc_inv4
 
 * Ring enable
-* Delay the stop by four inverters so that every sampling latch has closed before the ring is forced to rest.
+* Delay the stop by eight inverters so that every sampling latch has closed before the ring is forced to rest.
 xstopc sample stopc vdd vss cdc_tdc_inv
 xstopd stopc stopd vdd vss cdc_tdc_inv
 xstope stopd stope vdd vss cdc_tdc_inv
 xstopf stope stopf vdd vss cdc_tdc_inv
-xrun stopf hit running vdd vss cdc_tdc_nor2
+xstopg stopf stopg vdd vss cdc_tdc_inv
+xstoph stopg stoph vdd vss cdc_tdc_inv
+xstopi stoph stopi vdd vss cdc_tdc_inv
+xstopj stopi stopj vdd vss cdc_tdc_inv
+xrun stopj hit running vdd vss cdc_tdc_nor2
 xenb started running clrb enableb vdd vss cdc_tdc_nand3
 xen enableb enable vdd vss cdc_tdc_inv
 

@@ -8,9 +8,9 @@
 .param tramp=1u
 .param trelease=30u
 
-* run length: long settle, calibration, charge, steps at 150 fF a step with margin, assembly
-.param steps_max={ceil((cx + 0.5p) * 0.357 / 150f) + 4}
-.param tstop={trelease + (24 + 32 + 2 + 2 * steps_max + 10 + 4) * 200n}
+* run length: long settle, calibration, charge, steps at 150 fF a step, assembly and one period to read
+.param steps_max={ceil((cx + 0.5p) * 0.357 / 150f) + 2}
+.param tstop={trelease + (24 + 32 + 2 + 2 * steps_max + 10 + 1) * 200n}
 .csparam half={vdd / 2}
 .csparam release={trelease}
 
@@ -18,7 +18,7 @@
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 + v(xcore.vcx) v(xcore.vref) v(xcore.vearly) v(step) v(tdc_clr) v(xcore.sig) v(xcore.early) v(lead) v(hit)
 
-.tran 10n {tstop} 0 10n
+.tran 10n {tstop} 0 20n
 .control
 run
 rusage time

@@ -35,7 +35,8 @@ rtrim3 trim3 t3 10k
 rtrim4 trim4 t4 10k
 
 * clock, reset and input select with real edges, buffered by kit cells
-vclock clock_source vss pulse(0 {vdd} 50n 1n 1n 99n 200n)
+* The clock starts shortly before reset release, so that the long wait for the reference taps costs few timepoints
+vclock clock_source vss pulse(0 {vdd} {trelease - 1u} 1n 1n 99n 200n)
 vreset reset_source vss pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
 eselect select_source vss vdd vss {refsel}
 rclock clock_source clock_in 100

@@ -16,7 +16,7 @@
 
 .save v(done) i(vsupply)
 
-.tran 10n {tstop} 0 10n
+.tran 10n {tstop} 0 20n
 
 .control
 run

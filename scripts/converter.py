@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -68,34 +67,45 @@ def write_deck(folder, top, overrides, extra=()):
     return deck
 
 
-def simulate(deck):
-    """Run ngspice on a deck in its folder and return the log, failing on any error."""
-    log = deck.with_suffix(".log")
+def start(deck):
+    """Start ngspice on a deck in its folder, one thread, output to a log beside it."""
     print(f"running {deck.parent.name}", flush=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    with open(deck.with_suffix(".log"), "w") as handle:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+
+
+def finish(deck, process):
+    """Wait for a run and return its log, failing on any error."""
+    code = process.wait()
+    text = deck.with_suffix(".log").read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
-    if done.returncode or errors:
-        raise SystemExit(f"ngspice failed in {deck.parent}: {errors[:2] or done.returncode}")
+    if code or errors:
+        raise SystemExit(f"ngspice failed in {deck.parent}: {errors[:2] or code}")
     return text
 
 
 def convert(name, overrides, extra=()):
     """One conversion of the convert bench deck; returns its figures."""
+    return convert_all({name: (overrides, extra)})[name]
+
+
+def convert_all(runs):
+    """Conversions run side by side, one ngspice process each: {name: (overrides, extra cards)}."""
     _, _, folder = environment()
-    text = simulate(write_deck(folder / name, "benches/convert.sp", overrides, extra))
+    decks = {name: write_deck(folder / name, "benches/convert.sp", overrides, extra) for name, (overrides, extra) in runs.items()}
+    processes = {name: start(deck) for name, deck in decks.items()}
+    texts = {name: finish(decks[name], process) for name, process in processes.items()}
+    return {name: result(name, text) for name, text in texts.items()}
+
+
+def result(name, text):
+    """Figures of one conversion from its log."""
     values = read_values(text)
     threshold, done_time, release = need(values, ["threshold_v", "done_time", "release_time"], name)
     count, fine, code = code_from_outputs(values, threshold)
-    result = {"count": count, "fine": fine, "code": code, "done_us": 1e6 * (done_time - release),
-              "cpu_seconds": analysis_seconds(text, name)}
-    print(f"{name}: code {code:.4f} (count {count}, fine {fine}), done after {result['done_us']:.2f} us, "
-          f"{result['cpu_seconds']:.0f} CPU s", flush=True)
-    return result
-
-
-def fail(message):
-    print(message, file=sys.stderr)
-    raise SystemExit(1)
+    figures = {"count": count, "fine": fine, "code": code, "done_us": 1e6 * (done_time - release),
+               "cpu_seconds": analysis_seconds(text, name)}
+    print(f"{name}: code {code:.4f} (count {count}, fine {fine}), done after {figures['done_us']:.2f} us, "
+          f"{figures['cpu_seconds']:.0f} CPU s", flush=True)
+    return figures

@@ -5,16 +5,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from converter import convert  # noqa: E402
+from converter import convert_all  # noqa: E402
 from metrics import endpoint_inl_percent  # noqa: E402
 
 CAPACITANCES_PF = [2, 5, 8]
 
 
 def main():
-    results = {}
+    runs = convert_all({f"cx_{picofarads}p": ({"cx": f"{picofarads}p"}, ()) for picofarads in CAPACITANCES_PF})
+    results = {picofarads: runs[f"cx_{picofarads}p"] for picofarads in CAPACITANCES_PF}
     for picofarads in CAPACITANCES_PF:
-        results[picofarads] = convert(f"cx_{picofarads}p", {"cx": f"{picofarads}p"})
         print(f"code_{picofarads}p = {results[picofarads]['code']:.6f}")
         print(f"cpu_{picofarads}p_seconds = {results[picofarads]['cpu_seconds']:.1f}")
     inl = endpoint_inl_percent(CAPACITANCES_PF, [results[picofarads]["code"] for picofarads in CAPACITANCES_PF])
