@@ -22,20 +22,20 @@ check: test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# One 5 pF conversion at the typical corner
+SWEEPS = sweeps/cdc_sweeps.toml
+
+# One 5 pF conversion at the typical corner, over an hour of CPU
 convert: all
-	signoff sim signoff/cdc.toml convert --corner $(CORNER) | grep -E "code|count|fine|done_us|cpu_seconds|row|Error"
+	signoff sim $(SWEEPS) conversion --corner $(CORNER) | grep -E "code|count|fine|done_us|cpu_seconds|Error"
 
 # Recorded runs, too long or too special for CI
 convert-2p2: all
-	signoff sim signoff/cdc.toml convert --corner tt --at cx=2.2p
+	signoff sim $(SWEEPS) conversion --corner tt --at cx=2.2p
 
 frontend-ss-cold: all
 	signoff sim signoff/cdc.toml frontend --corner ss_cold
 
 # Whole-converter sweeps, hours of CPU each, kept out of CI
-SWEEPS = sweeps/cdc_sweeps.toml
-
 linearity power refcap: all
 	signoff sim $(SWEEPS) $@
 

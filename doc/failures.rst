@@ -56,6 +56,33 @@ Charge-switch injection
    The charge switch injected 2.5 to 5 fC when it opened. A 3 um dummy PMOS switched in opposite
    phase brings it to -4.7 to +0.8 fC.
 
+TDC
+---
+
+Plain NAND ring too slow
+   A ring of plain two-input NAND gates reached only about 41 ps a stage at tt and 60 ps at ss_cold
+   when loaded by itself. Fingered signal devices, a minimum-size off PMOS and a wide always-on
+   bottom NMOS bring it to 28.3 ps at tt and 44.2 ps at ss_cold.
+
+Operating point failed at ss_cold
+   The TDC bench's operating point gave NaN at ss_cold. The bench now ramps its supplies from 0 V
+   in the first period.
+
+Counter one turn high
+   A gating latch with a delayed turn clock let a partial pulse clock the counter while the
+   correction bit ended at 1, so one reading at tt came out 30 LSB high. The counter is now clocked
+   from the last stage's sampling latch, so its count agrees with q14 and the correction bit stays 0.
+
+Sampling latch lagging the ring
+   With the latch input loaded by its output inverter, the latch lagged the ring tap by 90 to 110 ps,
+   by different amounts for rising and falling data. Only a small inverter now loads the input node,
+   and the output is taken after the hold loop.
+
+Codes lost next to a turn boundary
+   In each sampling latch the inverted gate rises about 60 ps before the gate falls, so the input and
+   hold switches conduct together and the captured value depends on the data. Codes 1, 29 and 31 are
+   lost, which gives a DNL of 1.00 LSB and 4 steps back at tt and ss_cold. This is still open.
+
 Whole converter
 ---------------
 
@@ -63,10 +90,19 @@ Whole-converter run far too slow
    The first conversion at tt ran 15 CPU-minutes without reaching calibration. Each timepoint cost
    about 38 ms, since about 960 PSP transistors and 193 rppd resistors are evaluated at every
    Newton iteration, and the 692 transistors of the TDC's master-slave flip-flops took most of
-   it. The converter decks now use KLU and a 10 ns maximum step, and the TDC is being redrawn
-   with fewer devices.
+   it. The converter decks now use KLU, a 20 ns maximum step and a clock that starts
+   just before reset release. A conversion at tt still takes 124 CPU-minutes, most of it in the
+   16 calibration readings, where the ring needs picosecond steps. This is still open: CI stops the
+   conversion at a 30-minute time-out, and a leaner TDC is the next lever.
 
 Reference taps unsettled at the first conversion
    The tap filters settle with a time constant of about 2.7 us, and reach 0.1 mV only 30 us after
    a 1 us supply ramp, while the first conversion started 2 us after the ramp. The converter decks
    now release reset at 30 us.
+
+Timestep too small at ff_hot during reset
+   The conversion at ff_hot stopped at 6.4 us, in the quiet stretch before reset release, with
+   'timestep too small' after singular-matrix warnings on vref and a TDC gate node. Nothing was
+   switching then. A 1 TOhm shunt from every node (``.option rshunt=1e12``) or a 10 ns maximum step
+   each carried a copy of the deck past that point; neither is in the converter decks yet, so the
+   function row stays open at ff_hot.
