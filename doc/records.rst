@@ -36,7 +36,7 @@ about 10, and calibration most of the rest.
 CI wall time
 ------------
 
-The sign-off run of commit f882c7b on a clean clone took over 125 minutes on 8 cores, set by the conversions and their
+The sign-off run of commit f882c7b on a clean clone took 127 minutes (7635 s, from .ci/run) on 8 cores, set by the conversions and their
 time-out then (95 minutes), and by the pause that let the tt conversion finish. With a 30-minute
 convert time-out, the TDC sweeps (about 25 minutes at ss_cold) set CI's length.
 
