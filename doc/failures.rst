@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from schematic simulation.
+Each entry gives what failed, its cause and the fix. Figures are from schematic simulation, by each
+block's bench under ``signoff sim`` while the block was designed, and by the whole-converter runs
+of the convert bench.
 
 Reference path
 --------------

@@ -43,8 +43,8 @@ convert time-out, the TDC sweeps (about 25 minutes at ss_cold) set CI's length.
 Front end at ss_cold
 --------------------
 
-``make frontend-ss-cold`` (``signoff sim signoff/cdc.toml frontend --corner ss_cold``), also run
-by CI at every corner:
+Figures from the sign-off run of commit f882c7b on a clean clone (schematic), the same bench that
+``make frontend-ss-cold`` runs at ss_cold alone:
 
 .. list-table::
    :header-rows: 1
