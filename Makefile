@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL = rtl/cdc_clock_gate.sv rtl/cdc_ctrl.sv rtl/cdc_ctrl_cosim.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check convert convert-2p2 frontend-ss-cold linearity power refcap sweeps clean
+.PHONY: all test check convert convert-2p2 frontend-ss-cold crossings linearity power refcap sweeps clean
 
 all: build/rtl/cdc_ctrl.vvp
 
@@ -24,9 +24,9 @@ check: test
 
 SWEEPS = sweeps/cdc_sweeps.toml
 
-# One 5 pF conversion at the typical corner, over an hour of CPU
+# One 5 pF conversion at the typical corner
 convert: all
-	signoff sim $(SWEEPS) conversion --corner $(CORNER) | grep -E "code|count|fine|done_us|cpu_seconds|Error"
+	signoff sim $(SWEEPS) conversion --corner $(CORNER) | grep -E "code|count|fine|done_us|cpu_seconds|timepoints|Error"
 
 # Recorded runs, too long or too special for CI
 convert-2p2: all
@@ -34,6 +34,11 @@ convert-2p2: all
 
 frontend-ss-cold: all
 	signoff sim signoff/cdc.toml frontend --corner ss_cold
+
+# Block benches at the crossings of the supply, temperature and process ranges
+CROSSINGS = ss_hv_cold,ff_lv_hot,tt_lv_cold,tt_hv_hot,tt_lv_hot,tt_hv_cold,ss_cold_bcs,ff_hot_wcs
+crossings:
+	signoff sim sweeps/crossings.toml follower string mux frontend tdc --corner $(CROSSINGS) --out build/crossings
 
 # Whole-converter sweeps, hours of CPU each, kept out of CI
 linearity power refcap: all

@@ -6,7 +6,7 @@
 .param refsel=0
 .param trim=16
 .param tramp=1u
-.param trelease=30u
+.param trelease=2u
 
 * run length: long settle, calibration, charge, steps at 150 fF a step, assembly and one period to read
 .param steps_max={ceil((cx + 0.5p) * 0.357 / 150f) + 2}
@@ -14,14 +14,19 @@
 .csparam half={vdd / 2}
 .csparam release={trelease}
 
-.save v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
+.save v(clk) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 + v(xcore.vcx) v(xcore.vref) v(xcore.vearly) v(step) v(tdc_clr) v(xcore.sig) v(xcore.early) v(lead) v(hit)
 
 .tran 10n {tstop} 0 20n
 .control
 run
-rusage time
+rusage time tranpoints
+
+* write the edges that set the simulation cost
+set wr_singlescale
+set numdgt=12
+wrdata edges.txt v(clk) v(step) v(xcore.early) v(xcore.sig)
 
 * read the result half a period after done
 meas tran done_time when v(done)=$&half rise=1

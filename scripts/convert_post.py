@@ -16,12 +16,16 @@ def main():
     log = Path(folder, "run.log")
     if not log.is_file():
         sys.exit(f"{log} is missing")
-    figures = result(str(log), log.read_text(errors="replace"))
+    figures = result(str(log), log.read_text(errors="replace"), folder)
     print(f"count = {figures['count']}")
     print(f"fine = {figures['fine']}")
     print(f"code = {figures['code']:.6f}")
     print(f"done_us = {figures['done_us']:.3f}")
     print(f"cpu_seconds = {figures['cpu_seconds']:.1f}")
+    print(f"timepoints = {figures['timepoints']}")
+    print(f"timepoints_quiet_period = {figures['timepoints_quiet_period']:.0f}")
+    print(f"timepoints_edge_period = {figures['timepoints_edge_period']:.0f}")
+    print(f"timepoints_ring_ns = {figures['timepoints_ring_ns']:.0f}")
 
 
 if __name__ == "__main__":

@@ -7,12 +7,17 @@ import tomllib
 from pathlib import Path
 
 from metrics import code_from_outputs
-from spice_values import analysis_seconds, need, read_values
+from conversion_cost import cost, read_columns
+from spice_values import analysis_seconds, need, read_values, timepoints
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""^\s*\.include\s+['"]?([^'"\s]+)""", re.I)
 COSIM = re.compile(r'sim_args=\["\$ROOT/build/rtl/cdc_ctrl\.vvp"\]')
 CONTROLLER = ROOT / "build" / "rtl" / "cdc_ctrl.vvp"
+
+# Waveforms that the convert deck writes for the cost figures, in its wrdata order
+EDGES = "edges.txt"
+EDGE_NAMES = ["clk", "step", "early", "sig"]
 
 
 def cells():
@@ -96,16 +101,21 @@ def convert_all(runs):
     decks = {name: write_deck(folder / name, "benches/convert.sp", overrides, extra) for name, (overrides, extra) in runs.items()}
     processes = {name: start(deck) for name, deck in decks.items()}
     texts = {name: finish(decks[name], process) for name, process in processes.items()}
-    return {name: result(name, text) for name, text in texts.items()}
+    return {name: result(name, text, decks[name].parent) for name, text in texts.items()}
 
 
-def result(name, text):
-    """Figures of one conversion from its log."""
+def result(name, text, folder):
+    """Figures of one conversion from its log and the edges it wrote beside it."""
     values = read_values(text)
     threshold, done_time, release = need(values, ["threshold_v", "done_time", "release_time"], name)
     count, fine, code = code_from_outputs(values, threshold)
     figures = {"count": count, "fine": fine, "code": code, "done_us": 1e6 * (done_time - release),
-               "cpu_seconds": analysis_seconds(text, name)}
+               "cpu_seconds": analysis_seconds(text, name), "timepoints": timepoints(text, name)}
+    edges = Path(folder) / EDGES
+    if not edges.is_file():
+        raise ValueError(f"{name}: {edges} is missing")
+    times, waves = read_columns(edges.read_text(), EDGE_NAMES)
+    figures |= cost(times, waves, threshold)
     print(f"{name}: code {code:.4f} (count {count}, fine {fine}), done after {figures['done_us']:.2f} us, "
-          f"{figures['cpu_seconds']:.0f} CPU s", flush=True)
+          f"{figures['cpu_seconds']:.0f} CPU s, {figures['timepoints']} timepoints", flush=True)
     return figures

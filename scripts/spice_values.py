@@ -4,6 +4,7 @@ import re
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+TIMEPOINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
 
 
 def read_values(text):
@@ -30,3 +31,11 @@ def analysis_seconds(text, where="log"):
     if not found:
         raise ValueError(f"{where}: no 'Total analysis time' line")
     return float(found[-1])
+
+
+def timepoints(text, where="log"):
+    """Accepted transient timepoints, as 'rusage tranpoints' prints them."""
+    found = TIMEPOINTS.findall(text)
+    if not found:
+        raise ValueError(f"{where}: no 'Transient timepoints' line")
+    return int(found[-1])

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from metrics import code_from_outputs, endpoint_inl_percent
-from spice_values import analysis_seconds, need, read_values
+from spice_values import analysis_seconds, need, read_values, timepoints
+from test_conversion_cost import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,6 +88,7 @@ def test_log_values():
     values = read_values(text)
     assert values == {"count0": 1.2, "code": 0.001}
     assert analysis_seconds(text) == 12.5
+    assert timepoints("Transient timepoints = 1125\nTransient iterations = 2248\n") == 1125
     with pytest.raises(ValueError, match="done_time"):
         need(values, ["count0", "done_time"], "log")
 
@@ -94,6 +96,8 @@ def test_log_values():
 def test_log_without_time_fails():
     with pytest.raises(ValueError):
         analysis_seconds("count0 = 1\n")
+    with pytest.raises(ValueError):
+        timepoints("Transient timepoints = many\n")
 
 
 def run_post(tmp_path, text):
@@ -102,14 +106,32 @@ def run_post(tmp_path, text):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
 
 
+def write_edges(folder):
+    times, waves = waveform()
+    rows = [" ".join([repr(time)] + [repr(waves[name][index]) for name in ["clk", "step", "early", "sig"]])
+            for index, time in enumerate(times)]
+    (folder / "edges.txt").write_text("\n".join(rows) + "\n")
+
+
 def test_post_prints_the_code(tmp_path):
     lines = [f"{name} = {value}" for name, value in levels(11, 64).items()]
-    lines += ["done_time = 2.05e-05", "release_time = 2e-06", "threshold_v = 0.6", "Total analysis time (seconds) = 300"]
+    lines += ["done_time = 2.05e-05", "release_time = 2e-06", "threshold_v = 0.6",
+              "Total analysis time (seconds) = 300", "Transient timepoints = 4321"]
+    write_edges(tmp_path)
     done = run_post(tmp_path, "\n".join(lines) + "\n")
     assert done.returncode == 0, done.stderr
     assert "code = 11.250000" in done.stdout
     assert "done_us = 18.500" in done.stdout
     assert "cpu_seconds = 300.0" in done.stdout
+    assert "timepoints = 4321" in done.stdout
+    assert read_values(done.stdout)["timepoints_ring_ns"] == pytest.approx(200, rel=0.02)
+
+
+def test_post_fails_without_edges(tmp_path):
+    lines = [f"{name} = {value}" for name, value in levels(11, 64).items()]
+    lines += ["done_time = 2.05e-05", "release_time = 2e-06", "threshold_v = 0.6",
+              "Total analysis time (seconds) = 300", "Transient timepoints = 4321"]
+    assert run_post(tmp_path, "\n".join(lines) + "\n").returncode != 0
 
 
 def test_post_fails_on_a_garbled_log(tmp_path):
