@@ -1,65 +1,79 @@
 * Discharge front end
 
-* Loaded chain stage
-* The PMOS is starved so that its ramp sets the delay, and the strong NMOS trips
-* near its threshold, so the delay follows the rail through the PMOS current alone.
-.subckt cdc_frontend_stage vss rail in out
-; long L starves the charging current
-xmp out in rail rail sg13_lv_pmos w=0.3u l=3u
-; strong pull-down trips near threshold
-xmn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
-; stage load, sets charge per edge and jitter
-xcl out vss cap_cmim w=3.2u l=3.2u
-.ends cdc_frontend_stage
-
 * Signal or early branch
 .subckt cdc_frontend_branch vdd vss rail step out
 * Buffer step
-; small first stage keeps the step load light
-xmp1 stepb step vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn1 stepb step vss vss sg13_lv_nmos w=0.5u l=0.13u
-; drives both gates of the first stage
-xmp2 drive stepb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn2 drive stepb vss vss sg13_lv_nmos w=1u l=0.13u
+xmp1 stepb step vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn1 stepb step vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp2 arm stepb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmn2 arm stepb vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* Delay the clearing edge
+; starved stage, a few ns on both edges
+xmp3 armb_late arm vdd vdd sg13_lv_pmos w=0.15u l=2u
+xmn3 armb_late arm vss vss sg13_lv_nmos w=0.15u l=2u
+xmp4 arm_late armb_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmn4 arm_late armb_late vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* Combine both edges
+* The measured edge passes at once and the clearing edge waits for the late copy,
+* so the completion switch is open before the load is pulled down.
+xmp5 hold arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmp6 release arm_late hold vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn5 release arm vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn6 release arm_late vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Square up the drive
+xmp7 releaseb release vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn7 releaseb release vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp8 drive releaseb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn8 drive releaseb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp9 enable drive vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn9 enable drive vss vss sg13_lv_nmos w=0.3u l=0.13u
 cw_drive drive vss 1f ; wire estimate
 
-* Chain on the rail
-; six loaded stages, three ramps on each edge, so every load settles in time
-x1 vss rail drive n1 cdc_frontend_stage
-x2 vss rail n1 n2 cdc_frontend_stage
-x3 vss rail n2 n3 cdc_frontend_stage
-x4 vss rail n3 n4 cdc_frontend_stage
-x5 vss rail n4 n5 cdc_frontend_stage
-x6 vss rail n5 n6 cdc_frontend_stage
+* Loaded inverter on the rail
+; long channel sets the charging current, bulk on the rail
+xmp10 load drive rail rail sg13_lv_pmos w=0.15u l=0.6u
+; stacked short pull-down leaks little while the load sits at the rail
+xmn10 load drive pull vss sg13_lv_nmos w=0.15u l=0.13u
+xmn11 pull drive vss vss sg13_lv_nmos w=0.15u l=0.13u
+xload load vss cap_cmim w=10.6u l=10.6u
+cw_load load vss 0.5f ; wire estimate
 
-* Square up the last ramp
-; starved PMOS, so it trips like the loaded stages
-xmp7 n7 n6 rail rail sg13_lv_pmos w=0.3u l=3u
-xmn7 n7 n6 vss vss sg13_lv_nmos w=0.5u l=0.13u
-; fast rise into the level shifter
-xmp8 n8 n7 rail rail sg13_lv_pmos w=1u l=0.13u
-xmn8 n8 n7 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Finish charging after the trip
+xmp11 load complete_b rail rail sg13_lv_pmos w=0.15u l=0.13u
+xmp12 complete_b arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmp13 complete_b out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmn12 complete_b arm series vss sg13_lv_nmos w=0.3u l=0.13u
+xmn13 series out vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Trip level, half of VDD
+* A capacitive divider from the enable edge sets the level without a standing current,
+* so the trip point follows VDD and not the NMOS threshold. The bottom capacitor is drawn
+* smaller by the gate and junction on the level node.
+xtop enable level cap_cmim w=4.2u l=4.2u
+xbottom level vss cap_cmim w=4.05u l=4.05u
+xmn14 level drive vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * Shift to VDD
-; weak cross-coupled pull-ups lose to the input pair at the lowest rail
-xmp9 shiftb shift vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xmp10 shift shiftb vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-; wide input pair for a rail down to 0.6 V
-xmn9 shiftb n8 vss vss sg13_lv_nmos w=2u l=0.13u
-xmn10 shift n7 vss vss sg13_lv_nmos w=2u l=0.13u
+; about 1 fF of gate on the load, wide enough to trip fast at ss_cold
+xmn15 sense load tail vss sg13_lv_nmos w=0.6u l=0.13u
+xmn16 mirror level tail vss sg13_lv_nmos w=0.6u l=0.13u
+; long tail limits the current while enabled
+xmn17 tail enable vss vss sg13_lv_nmos w=0.15u l=2u
+xmp14 mirror mirror vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xmp15 sense mirror vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xmp16 sense enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * Drive output
-; sized for the converter input and wire
-xmp11 out shiftb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmn11 out shiftb vss vss sg13_lv_nmos w=0.75u l=0.13u
-; dummy keeps both shifter nodes equally loaded
-xmp12 spare shift vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmn12 spare shift vss vss sg13_lv_nmos w=0.75u l=0.13u
+xmp17 out sense vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmn18 out sense vss vss sg13_lv_nmos w=0.4u l=0.13u
 .ends cdc_frontend_branch
 
 * NAND latch delay comparator
 * Each latch gate also holds its own low state while the other input is still high,
-* so the decision stays until both chain outputs are low, whichever clears first.
+* so the decision stays until both branch outputs are low, whichever clears first.
 .subckt cdc_frontend_comparator vdd vss early sig lead
 * Early side
 ; data input at the bottom of the stack, same in both gates,

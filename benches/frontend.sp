@@ -1,83 +1,110 @@
-* Front end delay, sensitivity and charge per step
+* Front end through the mux, charge per step, delay and leakage
+.include ../analog/cdc_mux.sp
 .include ../analog/cdc_frontend.sp
 
-.param vx = {0.70*vdd}
-.param vlow = 0.69
-.param vhigh = {0.84*vdd}
+.param kref = 0.70
+.param klow = {0.69/1.08}
+.param khigh = 0.84
 .param kearly = 0.77
-.param cx = 5.5p
+.param csensor = 5p
 
 * Supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* Step clock, 200 ns high and 200 ns low
-vclock clock 0 pulse(0 {vdd} 20n 100p 100p 199.9n 400n)
+* Step and mux controls
+* Step rises at 20 ns and 420 ns and falls at 220 ns, as it toggles on rising edges of the
+* 5 MHz clock. The Vref switch opens at 10 ns, before the first measured edge.
+vstep step_source 0 pulse(0 {vdd} 20n 100p 100p 199.9n 400n)
+vvref_control vref_control 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+xbuffer_step step step_source vdd vss sg13g2_buf_2
+xbuffer_sense s_sense vdd vdd vss sg13g2_buf_1
+xbuffer_vref s_vref vref_control vdd vss sg13g2_buf_1
+xbuffer_off s_off vss vdd vss sg13g2_buf_1
+cw_step step vss 10f ; wire estimate
 
-* Vearly follower output and decoupling
-vearly_source early_source 0 {kearly*vdd}
-.subckt bench_vearly source out vss
-; follower output impedance
-rout source out 15k
-cdecouple out vss 4p
-.ends bench_vearly
+* Follower outputs
+* Each follower is its closed-loop output resistance and its decoupling capacitor,
+* fed from a divider of the supply, so the levels follow VDD through the supply change.
+.subckt bench_follower vdd vss out ratio=0.7 rout=10k cdecouple=2p
+rtop vdd out {rout/ratio}
+rbottom out vss {rout/(1-ratio)}
+cdecouple out vss {cdecouple}
+.ends bench_follower
 
-* Capacitor at Vx
-xbuffer_a step_a clock vdd vss sg13g2_buf_1
-xvearly_a early_source vearly_a vss bench_vearly
-ccx_a cx_a vss {cx}
-vmeter_a cx_a vcx_a 0
-xdut_a vdd vss vcx_a vearly_a step_a sig_a early_a lead_a cdc_frontend
-csig_a sig_a vss 12f
-cearly_a early_a vss 12f
+* Sensor behind the pad
+.subckt bench_sensor vss sense
+cpad sense vss 0.5p
+rseries sense sensor 1k
+csensor sensor vss {csensor}
+.ends bench_sensor
+
+* Sensor at Vref
+xvref_a vdd vss vref_a bench_follower ratio={kref} rout=8k cdecouple=2p
+xvearly_a vdd vss vearly_a bench_follower ratio={kearly} rout=15k cdecouple=4p
+xsensor_a vss sense_a bench_sensor
+xmux_a vdd vss sense_a vref_a vcx_a s_sense s_off s_vref s_off cdc_mux
+vmeter_a vcx_a rail_a 0
+xdut_a vdd vss rail_a vearly_a step sig_a early_a lead_a cdc_frontend
 xlead_a lead_load_a lead_a vdd vss sg13g2_buf_1
+csig_a sig_a vss 12f ; TDC input and wire estimate
+cearly_a early_a vss 12f ; TDC input and wire estimate
 
-* Capacitor at the lowest read Vcx
-xbuffer_b step_b clock vdd vss sg13g2_buf_1
-xvearly_b early_source vearly_b vss bench_vearly
-ccx_b vcx_b vss {cx}
-xdut_b vdd vss vcx_b vearly_b step_b sig_b early_b lead_b cdc_frontend
-csig_b sig_b vss 12f
-cearly_b early_b vss 12f
+* Integrate the rail charge
+* The simulator integrates the metered current on 1 pF, so the charge keeps its own accuracy
+* with coarse time steps.
+fcharge 0 charge vmeter_a 1
+ccharge charge 0 1p
+rcharge charge 0 1e15
+
+* Sensor at the lowest read Vcx
+xvref_b vdd vss vref_b bench_follower ratio={klow} rout=8k cdecouple=2p
+xvearly_b vdd vss vearly_b bench_follower ratio={kearly} rout=15k cdecouple=4p
+xsensor_b vss sense_b bench_sensor
+xmux_b vdd vss sense_b vref_b vcx_b s_sense s_off s_vref s_off cdc_mux
+xdut_b vdd vss vcx_b vearly_b step sig_b early_b lead_b cdc_frontend
 xlead_b lead_load_b lead_b vdd vss sg13g2_buf_1
+csig_b sig_b vss 12f ; TDC input and wire estimate
+cearly_b early_b vss 12f ; TDC input and wire estimate
 
-* Capacitor above Vearly, signal edge first
-xbuffer_c step_c clock vdd vss sg13g2_buf_1
-xvearly_c early_source vearly_c vss bench_vearly
-ccx_c vcx_c vss {cx}
-xdut_c vdd vss vcx_c vearly_c step_c sig_c early_c lead_c cdc_frontend
-csig_c sig_c vss 12f
-cearly_c early_c vss 12f
+* Rail above Vearly, signal edge first
+xvcx_c vdd vss vcx_c bench_follower ratio={khigh} rout=1k cdecouple=5.5p
+xvearly_c vdd vss vearly_c bench_follower ratio={kearly} rout=15k cdecouple=4p
+xdut_c vdd vss vcx_c vearly_c step sig_c early_c lead_c cdc_frontend
 xlead_c lead_load_c lead_c vdd vss sg13g2_buf_1
+csig_c sig_c vss 12f ; TDC input and wire estimate
+cearly_c early_c vss 12f ; TDC input and wire estimate
 
-* Precharge the capacitors until 11 ns
-* A switch holds them, because an .ic is lost when the operating point falls back to a transient one.
-.model precharge_switch sw vt={vdd/2} vh=0 ron=100 roff=1e15
-vrelease release 0 pwl(0 {vdd} 10n {vdd} 11n 0)
-vprecharge_a level_a 0 {vx}
-sprecharge_a level_a cx_a release 0 precharge_switch
-vprecharge_b level_b 0 {vlow}
-sprecharge_b level_b vcx_b release 0 precharge_switch
-vprecharge_c level_c 0 {vhigh}
-sprecharge_c level_c vcx_c release 0 precharge_switch
+* Vcx held for leakage, front end at rest
+* The Vref input sits at the Vearly level, above the largest drop of Vcx below Vref in discharge.
+vhold hold 0 {kref*vdd}
+vmeter_d hold vcx_d 0
+xvref_d vdd vss vref_d bench_follower ratio={kearly} rout=8k cdecouple=2p
+xvearly_d vdd vss vearly_d bench_follower ratio={kearly} rout=15k cdecouple=4p
+xsensor_d vss sense_d bench_sensor
+xmux_d vdd vss sense_d vref_d vcx_d s_sense s_off s_off s_off cdc_mux
+xdut_d vdd vss vcx_d vearly_d s_off sig_d early_d lead_d cdc_frontend
+xlead_d lead_load_d lead_d vdd vss sg13g2_buf_1
+csig_d sig_d vss 12f ; TDC input and wire estimate
+cearly_d early_d vss 12f ; TDC input and wire estimate
 
 .control
-save vdd step_a sig_a early_a lead_a cx_a i(vmeter_a) vcx_b step_b sig_b early_b lead_b vcx_c lead_c
-+ xdut_b.xsignal.n1 xdut_b.xsignal.n2 xdut_b.xsignal.n3 xdut_b.xsignal.n4 xdut_b.xsignal.n5 xdut_b.xsignal.n6
-+ xdut_b.xearly.n1 xdut_b.xearly.n2 xdut_b.xearly.n3 xdut_b.xearly.n4 xdut_b.xearly.n5 xdut_b.xearly.n6 vearly_b
-tran 50p 830n
+save vdd step charge rail_a vearly_a sig_a early_a lead_a
++ xdut_a.xsignal.load @r.xdut_a.xsignal.xload.r1[i]
++ vcx_b vearly_b sig_b lead_b xdut_b.xsignal.load xdut_b.xearly.load lead_c i(vmeter_d)
+tran 0.5n 600n
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 let high = 0.9*supply
 
-* Delay at Vx, first and second measured edge
-meas tran t_step1 when v(step_a)=half rise=1
+* Time both edges at Vref
+meas tran t_step1 when v(step)=half rise=1
 meas tran t_sig1 when v(sig_a)=half rise=1
 meas tran t_early1 when v(early_a)=half rise=1
-meas tran t_step2 when v(step_a)=half rise=2
+meas tran t_step2 when v(step)=half rise=2
 meas tran t_sig2 when v(sig_a)=half rise=2
-meas tran v_edge1 find v(cx_a) at=19n
-meas tran v_edge2 find v(cx_a) at=419n
+meas tran v_edge1 find v(rail_a) at=19n
+meas tran v_edge2 find v(rail_a) at=419n
 let delay_vref = (t_sig1 - t_step1)*1e9
 let delay_early = (t_early1 - t_step1)*1e9
 let sensitivity = ((t_sig2 - t_step2) - (t_sig1 - t_step1))/(v_edge1 - v_edge2)*1e9
@@ -85,67 +112,101 @@ echo "delay_vref_ns = $&delay_vref"
 echo "delay_early_ns = $&delay_early"
 echo "s_ps_per_mv = $&sensitivity"
 
-* Charge per edge and per step
-meas tran q_measured integ i(vmeter_a) from=19n to=219n
-meas tran q_clearing integ i(vmeter_a) from=219n to=419n
-let q_measured_fc = q_measured*1e15
-let q_clearing_fc = q_clearing*1e15
-let csw = (q_measured + q_clearing)/v_edge1*1e15
-echo "q_measured_fc = $&q_measured_fc"
-echo "q_clearing_fc = $&q_clearing_fc"
+* Measure charge per step and its capacitor share
+meas tran q_start find v(charge) at=19n
+meas tran q_middle find v(charge) at=219n
+meas tran q_end find v(charge) at=419n
+let q_measured = (q_middle - q_start)*1e-12
+let q_clearing = (q_end - q_middle)*1e-12
+meas tran v_rail find v(rail_a) at=218n
+meas tran q_cmim integ @r.xdut_a.xsignal.xload.r1[i] from=19n to=218n
+meas tran v_load_start find v(xdut_a.xsignal.load) at=19n
+meas tran v_load_end find v(xdut_a.xsignal.load) at=218n
+let csw = (q_measured + q_clearing)/v_rail*1e15
+let cmim = q_cmim/(v_load_end - v_load_start)*1e15
+let cmim_share = cmim/csw*100
 echo "csw_ff = $&csw"
+echo "cmim_ff = $&cmim"
+echo "cmim_share_pct = $&cmim_share"
 
-* Finish time at the lowest read Vcx
-meas tran t_step_low when v(step_b)=half rise=1
+* Time the finish at the lowest read Vcx
 meas tran t_sig_low when v(sig_b)=high rise=1
 meas tran t_lead_low when v(lead_b)=high rise=1
+meas tran v_low find v(vcx_b) at=19n
+meas tran v_trip find v(xdut_b.xsignal.load) when v(sig_b)=half rise=1
 let t_done = t_sig_low
 if t_lead_low > t_sig_low
   let t_done = t_lead_low
 end
-let deadline = (t_done - t_step_low)*1e9
+let deadline = (t_done - t_step1)*1e9
+let trip = v_trip/v_low*100
+echo "vcx_low_v = $&v_low"
 echo "deadline_ns = $&deadline"
+echo "trip_pct = $&trip"
 
-* Stage loads before each opposite edge
-meas tran rail_clear_signal find v(vcx_b) at=219n
-meas tran rail_measure_signal find v(vcx_b) at=419n
-meas tran rail_clear_early find v(vearly_b) at=219n
-meas tran rail_measure_early find v(vearly_b) at=419n
+* Check loads before each opposite edge
+meas tran rail_clear_signal find v(vcx_b) at=218n
+meas tran rail_measure_signal find v(vcx_b) at=418n
+meas tran rail_clear_early find v(vearly_b) at=218n
+meas tran rail_measure_early find v(vearly_b) at=418n
 let worst = 1
 foreach branch signal early
   let rail_clear = rail_clear_{$branch}
   let rail_measure = rail_measure_{$branch}
-  foreach stage 1 2 3 4 5 6
-    meas tran load_clear find v(xdut_b.x{$branch}.n{$stage}) at=219n
-    meas tran load_measure find v(xdut_b.x{$branch}.n{$stage}) at=419n
-    let fraction_clear = load_clear/rail_clear
-    let fraction_measure = load_measure/rail_measure
-    if fraction_clear < 0.5
-      let fraction_clear = 1 - fraction_clear
-    end
-    if fraction_measure < 0.5
-      let fraction_measure = 1 - fraction_measure
-    end
-    if fraction_clear < worst
-      let worst = fraction_clear
-    end
-    if fraction_measure < worst
-      let worst = fraction_measure
-    end
+  meas tran load_clear find v(xdut_b.x{$branch}.load) at=218n
+  meas tran load_measure find v(xdut_b.x{$branch}.load) at=418n
+  let fraction_clear = 1 - abs(1 - load_clear/rail_clear)
+  let fraction_measure = 1 - abs(load_measure/rail_measure)
+  if fraction_clear < worst
+    let worst = fraction_clear
+  end
+  if fraction_measure < worst
+    let worst = fraction_measure
   end
 end
 let settled = worst*100
 echo "settled_pct = $&settled"
 
-* Comparator decision, both orders
-meas tran lead_early_first find v(lead_a) at=219n
-meas tran lead_signal_first find v(lead_c) at=219n
-meas tran lead_cleared find v(lead_a) at=419n
+* Check the decision in both orders
+meas tran lead_early_first find v(lead_a) at=218n
+meas tran lead_signal_first find v(lead_c) at=218n
+meas tran lead_cleared find v(lead_a) at=418n
 let lead_early_first_v = lead_early_first
 let lead_signal_first_v = lead_signal_first
 let lead_cleared_v = lead_cleared
 echo "lead_early_first_v = $&lead_early_first_v"
 echo "lead_signal_first_v = $&lead_signal_first_v"
 echo "lead_cleared_v = $&lead_cleared_v"
+
+* Integrate leakage into vcx over one step
+meas tran q_leak integ i(vmeter_d) from=100n to=500n
+let leakage_signed = -q_leak/(csw*1e-15*v_rail)*100
+let leakage = abs(leakage_signed)
+echo "leakage_signed_pct = $&leakage_signed"
+echo "leakage_pct = $&leakage"
+set csw_corner = $&csw
+let q_step = csw*1e-15*v_rail
+set q_step_value = $&q_step
+
+* Repeat leakage with vcx at VDD, as at the start of discharge
+alter vhold = $&supply
+op
+let leakage_full_signed = -i(vmeter_d)*400e-9/$q_step_value*100
+echo "leakage_full_signed_pct = $&leakage_full_signed"
+
+* Repeat the charge per step at 27 C and 1.2 V
+alterparam vdd=1.2
+reset
+option temp=27
+tran 0.5n 430n
+meas tran q_start_nom find v(charge) at=19n
+meas tran q_end_nom find v(charge) at=419n
+meas tran v_rail_nom find v(rail_a) at=218n
+let csw_nom = (q_end_nom - q_start_nom)*1e-12/v_rail_nom*1e15
+let drift_signed = ($csw_corner/csw_nom - 1)*100
+let drift = abs(drift_signed)
+echo "csw_nom_ff = $&csw_nom"
+echo "csw_drift_signed_pct = $&drift_signed"
+echo "csw_drift_pct = $&drift"
 .endc
 .end
