@@ -10,8 +10,8 @@ xmn2 arm stepb vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * Delay the clearing edge
 ; starved stage, a few ns on both edges
-xmp3 armb_late arm vdd vdd sg13_lv_pmos w=0.15u l=2u
-xmn3 armb_late arm vss vss sg13_lv_nmos w=0.15u l=2u
+xmp3 armb_late arm vdd vdd sg13_lv_pmos w=0.15u l=4u
+xmn3 armb_late arm vss vss sg13_lv_nmos w=0.15u l=4u
 xmp4 arm_late armb_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmn4 arm_late armb_late vss vss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -32,7 +32,7 @@ xmp9 enable drive vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn9 enable drive vss vss sg13_lv_nmos w=0.3u l=0.13u
 cw_drive drive vss 1f ; wire estimate
 
-* Loaded inverter on the rail
+* Charge the load from the rail
 ; long channel sets the charging current, bulk on the rail
 xmp10 load drive rail rail sg13_lv_pmos w=0.15u l=0.6u
 ; stacked short pull-down leaks little while the load sits at the rail
@@ -48,7 +48,7 @@ xmp13 complete_b out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmn12 complete_b arm series vss sg13_lv_nmos w=0.3u l=0.13u
 xmn13 series out vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* Trip level, half of VDD
+* Set the trip level at half of VDD
 * A capacitive divider from the enable edge sets the level without a standing current,
 * so the trip point follows VDD and not the NMOS threshold. The bottom capacitor is drawn
 * smaller by the gate and junction on the level node.
@@ -62,9 +62,15 @@ xmn15 sense load tail vss sg13_lv_nmos w=0.6u l=0.13u
 xmn16 mirror level tail vss sg13_lv_nmos w=0.6u l=0.13u
 ; long tail limits the current while enabled
 xmn17 tail enable vss vss sg13_lv_nmos w=0.15u l=2u
-xmp14 mirror mirror vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xmp15 sense mirror vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xmp14 mirror mirror upper vdd sg13_lv_pmos w=0.3u l=0.5u
+xmp15 sense mirror upper vdd sg13_lv_pmos w=0.3u l=0.5u
 xmp16 sense enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* Hold the decision
+* The output cuts the mirror from VDD once it has tripped, so the shifter draws current
+* only until the trip, and a weak keeper holds the sense node low until the reset overrides it.
+xmp18 upper out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn19 sense out vss vss sg13_lv_nmos w=0.15u l=1u
 
 * Drive output
 xmp17 out sense vdd vdd sg13_lv_pmos w=0.8u l=0.13u

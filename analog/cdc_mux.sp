@@ -1,7 +1,7 @@
 * Capacitor and reference mux
 
 * Transmission gate with its own complement
-.subckt cdc_mux_gate vdd vss a b on wp=6u
+.subckt cdc_mux_gate vdd vss a b on wp=6u lp=0.13u
 * Make complement
 ; drives the wide PMOS gate
 xmp1 onb on vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -12,7 +12,7 @@ xmn2 ond onb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Pass gate
 ; PMOS carries Vcx from 0.65 V up to VDD
-xmp3 a onb b vdd sg13_lv_pmos w={wp} l=0.13u
+xmp3 a onb b vdd sg13_lv_pmos w={wp} l={lp}
 ; NMOS helps only at the low end of the Vcx range
 xmn3 a ond b vss sg13_lv_nmos w={wp/2} l=0.13u
 .ends cdc_mux_gate
@@ -24,8 +24,8 @@ xmn3 a ond b vss sg13_lv_nmos w={wp/2} l=0.13u
 xsense vdd vss sense vcx s_sense cdc_mux_gate wp=8u
 ; matches the sensor path so Cref is read the same way
 xcref vdd vss cref vcx s_cref cdc_mux_gate wp=8u
-; small beside the follower output impedance
-xvref vdd vss vref vcx s_vref cdc_mux_gate wp=8u
+; longer PMOS leaks less out of vcx near VDD, still small beside the follower output impedance
+xvref vdd vss vref vcx s_vref cdc_mux_gate wp=8u lp=0.3u
 
 * Reference capacitor
 ; 4 pF at 1.5 fF/um2
