@@ -118,3 +118,124 @@ in ``signoff/pending``.
        the next done belongs to the new input.
      - Testbench cases ``to the reference in phase N`` and ``to the sensor in phase N``, in every
        phase.
+
+Review of the first converter
+-----------------------------
+
+The first converter was read as a netlist, its block benches were run at the corners and at the
+crossings of the ranges, its controller was run with extra cases and mutations, and the cost of its
+whole-converter transient was profiled. The plan now carries the fix of each finding. R24 to R28
+come from a reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - C_sw moved from 166.8 fF at ss_cold to 193.7 fF at ff_hot, and by 4% at tt over supply and
+       temperature, because only 92 fF of it was cap_cmim. The trimmed reference code moved by up to
+       10.5%.
+     - high
+     - One loaded inverter a branch driven by a sharp edge, sensed by a VDD-powered level shifter,
+       with a completion switch. C_sw is at least 90% cap_cmim and moves less than 0.2% from its
+       27 C, 1.2 V value at each process corner.
+     - ``frontend`` bench at every corner: ``csw_drift_pct`` and ``cmim_share_pct``; crossings run;
+       ``refcap`` row (pending).
+   * - R14
+     - Readings next to each turn boundary came out a whole turn high (59 where 29 is due), for 3 to
+       6% of readings, because the sampling latches captured rising data later than falling data.
+     - high
+     - Edge-triggered sampling flip-flops clocked by the stop, the clock-gating latch that corrects
+       the count at the wrap, and a decoder that takes the half-turn with the counter.
+     - ``tdc`` bench at every corner: ``max_error_lsb``; decoder cases typed in from the ring's
+       state, run on the Python and the SystemVerilog decoder.
+   * - R15
+     - Steps of LSB/2, two points a code and dropped readings let a code 1.9 LSB wide read 0.5 LSB.
+     - high
+     - Steps of LSB/8, at least 8 points a code, every reading kept, and a largest-error figure.
+     - ``tdc`` bench; the sweep script's tests with staircases of known DNL in both orders.
+   * - R16
+     - The Vref follower's error moved 4.2 mV over supply and temperature at tt, with 28 to 30 dB of
+       loop gain.
+     - high
+     - Loop gain of at least 50 dB, and the error's drift from 27 C, 1.2 V held within 0.5 mV.
+     - ``follower`` bench at every corner: ``gain_vref_db`` and ``drift_vref_mv``.
+   * - R17
+     - At ff_hot the charge switch leaked 12 nA into vcx, 2.7% of a step's charge.
+     - medium
+     - Longer or stacked switch devices, and all leakage into vcx under 0.1% of a step's charge.
+     - ``frontend`` bench with the mux at every corner: ``leakage_pct``.
+   * - R18
+     - Transparent sampling latches passed every ring edge to the controller's bridges, which cost
+       550 timepoints a ring nanosecond and 848 uA while the ring ran.
+     - medium
+     - Sampling flip-flops whose outputs move only at the stop and the clear, and a slower ring where
+       quantization allows.
+     - ``timepoints_ring_ns`` of the recorded tt conversion (``make convert``); ``power`` row
+       (pending).
+   * - R19
+     - A 5 pF conversion took 124 CPU-minutes at tt.
+     - high
+     - Branches at rest outside calibration and discharge, 4 calibration readings, R18, one loaded
+       stage a branch, fewer devices, and a budget of 8 CPU-minutes at tt and 16 at ss_cold.
+     - Recorded tt conversion (``make convert``); the controller's new sequence and the budget at
+       every corner are pending.
+   * - R20
+     - ff_hot stopped with 'timestep too small' before reset release, at the rppd thermal nodes.
+     - high
+     - ``rshunt=1e12`` in the configuration's spice options.
+     - ``function`` row at ff_hot (pending until the linearity bench).
+   * - R21
+     - The tap filters needed 30 us to settle after power-up, and the benches hid it by releasing
+       reset at 30 us.
+     - medium
+     - The taps settle within the first settle phase, and the converter decks release rst_n 1 us
+       after the supply ramp.
+     - ``string`` bench: ``settle_us``; the recorded tt conversion releases rst_n at 2 us.
+   * - R22
+     - Three mutations of the controller passed its 38 testbench cases.
+     - medium
+     - Unequal calibration readings, a TDC model that holds until cleared, and a count of clears.
+     - Pending (controller testbench).
+   * - R23
+     - The reference target of 8.0 counts needed k_ref = 0.718, above the trim range.
+     - medium
+     - The target is the nominal part's code at trim 16, at 27 C and 1.2 V.
+     - Pending (production trim and ``refcap`` row).
+   * - R24
+     - A trim searched on a model that does not know the part left 1.5 mV of follower offset, 0.5%
+       of the reference code, untrimmed.
+     - high
+     - Each part's model takes its parameters from the same netlist and mismatch draw, or one
+       conversion at trim 16 anchors it, and one conversion confirms the code.
+     - Pending (production trim and ``refcap`` row).
+   * - R25
+     - The follower would close and open on the same falling edge in calibration, leaving 0.47% of
+       the code.
+     - medium
+     - Calibration steps of four clock periods, with the follower closed for 400 ns between
+       measured edges.
+     - Pending (controller sequence and ``refcap`` row).
+   * - R26
+     - The reference budget added systematic terms in quadrature and reached 1.15% before mismatch.
+     - medium
+     - A linear sum with tighter block rows: follower drift 0.5 mV, C_sw drift 0.2%, leakage 0.1%.
+     - ``follower`` and ``frontend`` benches at every corner; ``refcap`` row (pending).
+   * - R27
+     - On the plan's own figures a conversion cost 23 CPU-minutes, against a budget of 8.
+     - medium
+     - One loaded stage a branch, a TDC of at most 400 transistors, and the budget and time-outs
+       sized from the measured timepoints of the revised blocks.
+     - Recorded tt conversion with its timepoints a branch-edge period and a ring nanosecond; the
+       budget at every corner is pending.
+   * - R28
+     - A 4/0.16 um sense gate on the load moved C_sw by +0.46% and -0.62% over temperature.
+     - low
+     - The gate area on the load is kept to a few fF, and the C_sw drift row judges the whole
+       charge.
+     - ``frontend`` bench at every corner: ``csw_drift_pct``; crossings run.
