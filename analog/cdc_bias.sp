@@ -6,7 +6,8 @@
 ; strong inversion and long L hold the mirror ratio over the tail voltage range
 xm_diode ibias ibias vss vss sg13_lv_nmos w=1u l=16u
 
-* Vref tail, eight units
+* Vref tail, twelve units
+; 12 uA holds the Vref pair's gm above 100 uS at 85 C without driving it into deep weak inversion
 xm_ref1 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
 xm_ref2 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
 xm_ref3 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
@@ -15,6 +16,10 @@ xm_ref5 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
 xm_ref6 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
 xm_ref7 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
 xm_ref8 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
+xm_ref9 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
+xm_ref10 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
+xm_ref11 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
+xm_ref12 tail_ref ibias vss vss sg13_lv_nmos w=1u l=16u
 
 * Vearly tail, five units
 xm_early1 tail_early ibias vss vss sg13_lv_nmos w=1u l=16u
