@@ -10,21 +10,56 @@ Reference path
 
 Operating point hung at ss_cold
    A string of 1033 single-step rppd units stopped ngspice for over 10 minutes at ss_cold: a
-   singular matrix at the resistors' internal nodes, then dynamic gmin stepping. The string now
-   uses units of 8 steps, with each tap step 8 units in parallel (193 instances), and the operating
-   point converges in seconds.
+   singular matrix at the resistors' internal nodes, then dynamic gmin stepping. Units of 8 steps
+   (193 instances) converged in seconds. The string now has 66 instances, each tap step one
+   multiplied unit and each long segment one serpentine.
 
 Follower tail currents 11% high
    Mirror units of w=2u l=4u gave 8.9 and 5.7 uA, because the diode's drain voltage differs from
    the tails'. Units of w=1u l=16u in strong inversion give 7.95 to 8.18 uA.
 
 Follower gain of 24 dB
-   An input pair of L = 0.5 um had gm/gds near 16. A 160u/4u pair gives 25 to 31 dB, which is
-   still short of the 50 dB budget (see the open items).
+   An input pair of L = 0.5 um had gm/gds near 16. A 160u/4u pair gave 25 to 31 dB.
+
+Follower gain capped near 30 to 35 dB
+   The output-side pair device of a five-transistor follower works with its drain tied to its
+   gate, so Vds = Vgs (0.1 to 0.35 V). There the kit's lv NMOS reaches gm/gds of only about 30 at
+   L = 4 um, 45 at 16 um and 65 at 64 um, and the loop gain cannot exceed that. Four sizings gave
+   28.5 to 35.5 dB (``doc/records.rst``). The gain and drift rows stay open.
+
+Loop gain misread by a voltage break
+   Breaking the follower loop with a voltage source alone found no unity crossing once the pair's
+   gate capacitance was comparable to the load, and it overstated the old design's margin (94
+   degrees against 82). The follower bench now combines voltage and current injection,
+   T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+Vref follower gm short at ff_hot
+   Holding 100 uS on 8 uA needed gm/Id = 25, which put the pair in deep weak inversion with Vgs near
+   0.11 V, so the output device was nearly in triode and the gain fell to 25 dB. The Vref tail is
+   now 12 uA.
+
+Vearly pair in triode at ss_cold
+   With a narrow mirror (W/L of 8) the pair had 0.02 to 0.05 V of drain headroom and the Vearly
+   offset reached -20 mV. A wide mirror in weak inversion leaves 0.12 V and gives -4.2 mV.
 
 Tap noise of 34 uV at ff_hot
    A 6.5 pF tap filter left the noise over budget, because cap_cmim is 10% low at bcs and the
-   switches add noise. The filter is now 9.6 pF.
+   switches add noise. The filters are now about 10 pF a tap.
+
+Tree switches stuck during the supply ramp
+   With their wells at VDD, body effect kept the tap switches nearly off while the supply ramped at
+   ss_cold, and the taps were not settled 12 us later. Each tree's well is now tied to its own tap.
+
+Taps settled 30 us after power-up
+   The string's source resistance charged both filters from the ramp, with a time constant of
+   about 2.7 us. Each filter is now split between vdd and vss in about its tap's ratio, so a tap
+   follows the ramp, and the string carries 6.9 uA in place of 2 uA. The taps settle 4.3 to 6.5 us
+   after the ramp starts.
+
+Tap overshoot after the split
+   Sizing the split with the follower's input capacitance gave 53 mV of overshoot, because that
+   capacitance is small until the follower is biased. The bottom capacitors are sized for about
+   1 pF of load.
 
 Tap ratio drift of 0.08% at ff_hot
    Gate leakage of 1 um2 PMOS switches was drawn from the string. Minimum-size switches bring the
@@ -47,16 +82,52 @@ Comparator decision lost on clearing
    low state while the other input is still high.
 
 Charge per step over budget
-   Stage loads of 18 to 24 fF drew 210 to 220 fF a step at ff_hot. Loads of 15 fF give 167 to
-   194 fF.
+   In the six-stage chain, stage loads of 18 to 24 fF drew 210 to 220 fF a step at ff_hot.
+
+Charge per step not a capacitance
+   The six-stage chain drew 166.8 to 193.7 fF a step across corners and moved 4% over supply and
+   temperature at tt, because only 92 fF of it was cap_cmim and the rest was gate charge and
+   crowbar current of stages with slow inputs. Each branch is now one loaded inverter with a
+   168 fF cap_cmim load, driven by a sharp edge and sensed through about 1 fF of gate.
+
+Late trip at ss_cold
+   In the first loaded-inverter cut the trip level was a third of VDD, the sense pair 0.3 um wide
+   and the charging PMOS 0.15/1 um. The pair sat deep in weak inversion at -40 C and tripped at
+   0.54 V, 78% of a 0.69 V rail, for a deadline of 180.8 ns and loads settled to 96.3%. A trip at
+   half of VDD, a 0.6 um pair and a 0.6 um PMOS give 134.3 ns and 99.985%.
+
+Gate leakage out of vcx at ff_hot
+   The closed 16 um sensor-gate PMOS and the 6 um injection dummy drew 0.164% of a step's charge
+   from vcx. Gates of 8 um and a 3 um dummy bring it to 0.073%.
+
+Shifter standing current
+   The level shifter's tail ran for the whole measured half, 3.4 uA on average at tt. Its mirror is
+   now cut from VDD after the trip, for 0.90 uA. The sense device then loses its channel charge at
+   every step, which moves C_sw by up to 0.08% over supply and temperature.
+
+Frontend bench slow
+   A 50 ps maximum step made the frontend bench take over 4 minutes. A 0.5 ns step with the rail
+   charge integrated on a meter capacitor gives the same C_sw (169.462 against 169.467 fF at tt) in
+   about 70 s.
+
+Values lost after reset
+   ngspice's ``reset`` drops the vectors of the earlier analysis, and ``set`` stores an
+   expression unevaluated. The frontend bench carries values across with ``set x = $&vector``.
 
 Sense switch too resistive
    A 6 um PMOS gave 2.2 kOhm at 0.7 V at ss_cold, because its body sits at VDD. A 16 um PMOS
-   gives 0.94 kOhm.
+   gave 0.94 kOhm. The gate is now 8 um again, against gate leakage out of vcx, and the sensor
+   still charges to within 0.001 mV in one period at ss_cold (``mux`` bench).
 
 Charge-switch injection
    The charge switch injected 2.5 to 5 fC when it opened. A 3 um dummy PMOS switched in opposite
-   phase brings it to -4.7 to +0.8 fC.
+   phase brought it to -4.7 to +0.8 fC. The switch is now a series pair with a grounded middle
+   node, against leakage, and injects 10 to 14 fC into 8.5 pF, an offset of about 0.01 count at
+   5 pF.
+
+Charge switch leaking 2.7% of a step
+   At ff_hot a single 8 um PMOS leaked 12 nA into vcx at 0.70 VDD. Two PMOS in series, whose
+   middle node is grounded while open, leave 0.073% of a step's charge from all off devices.
 
 TDC
 ---
