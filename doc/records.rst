@@ -40,42 +40,231 @@ The sign-off run of commit f882c7b on a clean clone took 127 minutes (7635 s, fr
 time-out then (95 minutes), and by the pause that let the tt conversion finish. With a 30-minute
 convert time-out, the TDC sweeps (about 25 minutes at ss_cold) set CI's length.
 
-Front end at ss_cold
---------------------
+Follower loop gain
+------------------
 
-Figures from the sign-off run of commit f882c7b on a clean clone (schematic), the same bench that
-``make frontend-ss-cold`` runs at ss_cold alone:
+The follower's loop gain and drift rows are not met. These are the sizings tried, each run by
+``signoff sim signoff/cdc.toml follower --corner C`` at tt, ss_cold and ff_hot (schematic). Figures
+are given as tt / ss_cold / ff_hot, and the drift is the change of the Vref follower's error from
+27 C and 1.2 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Chain delay at 0.70 VDD (ns)
-     - 43.0
-     - 79.3
-     - 26.4
-   * - Deadline at the lowest read Vcx, 0.69 V (ns)
-     - 73.7
-     - 116.1
-     - 47.8
-   * - Worst stage load settled before the opposite edge (%)
-     - 99.992
-     - 99.989
-     - 99.981
-   * - Sensitivity S (ps/mV)
-     - 136.1
-     - 445.7
-     - 56.7
-   * - Charge per step C_sw (fF)
-     - 171.0
-     - 166.8
-     - 193.7
+   * - Sizing
+     - Loop gain (dB)
+     - Drift (mV)
+     - Note
+   * - Pair 160u/4u, mirror 32u/2u, 8 uA tail (first design)
+     - 29.2 / 31.1 / 25.1
+     - 0 / -1.45 / +3.20
+     - gm 100.8 uS at ff_hot
+   * - Pair 320u/16u, mirror 64u/8u, 8 uA tail
+     - 32.6 / 34.5 / 28.5
+     - 0 / -0.71 / +1.87
+     - gm 92.7 uS at ff_hot, below its row
+   * - Pair 192u/16u, mirror 256u/4u, 12 uA tail
+     - 32.6 / 34.1 / 31.1
+     - 0 / -1.46 / +2.22
+     - tap settling 1.5 times slower, tap noise up
+   * - Pair 384u/32u, mirror 256u/4u, 12 uA tail
+     - 34.1 / 35.5 / 31.8
+     - 0 / -1.24 / +1.89
+     - heavier still on the taps
+   * - Pair 96u/8u, mirror 256u/4u, 12 uA tail (in use)
+     - 31.0 / 32.6 / 29.7
+     - 0 / -1.71 / +2.65
+     - gm 116 uS at ff_hot
 
-The deadline holds down to about 0.66 V at ss_cold; at 0.62 V the signal edge takes 208 ns and
-the loads settle to only 94%.
+The limit is the output-side pair device, which works at Vds = Vgs. A sweep of the kit's lv NMOS at
+that bias (tt, 4 uA) gave gm/gds of about 30 at L = 4 um, 45 at 16 um and 65 at 64 um, so no length
+reaches 50 dB in a five-transistor follower. The drift is mostly the supply's share, about
+9.4 mV/V, which is the pair's drain-voltage difference divided by the loop gain. Self-cascoded
+pairs reached 42 to 46 dB and a drift within 0.5 mV in a trial deck outside the project, but such a
+follower has seven transistors.
+
+Crossings of the ranges
+-----------------------
+
+Each redesigned block's bench was run once at the crossings of the supply, temperature and process
+ranges, by ``signoff sim sweeps/crossings.toml BENCH --corner C`` (``make crossings`` runs them all),
+on the schematic. Every row of the follower's and the string's bench except the follower's gain and
+drift, and every row of the frontend and mux benches, is met at every crossing.
+
+.. list-table:: Front end and mux
+   :header-rows: 1
+
+   * - Corner
+     - C_sw (fF)
+     - Drift (%)
+     - Leakage (%)
+     - Delay (ns)
+     - Deadline (ns)
+     - Settled (%)
+     - S (ps/mV)
+     - Mux error (mV)
+   * - ss_hv_cold
+     - 189.89
+     - -0.009
+     - 0.005
+     - 39.1
+     - 58.1
+     - 99.994
+     - 188
+     - 0
+   * - ff_lv_hot
+     - 156.55
+     - +0.033
+     - 0.028
+     - 37.2
+     - 50.2
+     - 99.995
+     - 161
+     - 0.009
+   * - tt_lv_cold
+     - 173.07
+     - -0.073
+     - 0.009
+     - 48.1
+     - 73.0
+     - 99.993
+     - 301
+     - 0.001
+   * - tt_hv_hot
+     - 173.31
+     - +0.066
+     - 0.0006
+     - 37.0
+     - 50.6
+     - 99.994
+     - 137
+     - 0.002
+   * - tt_lv_hot
+     - 173.22
+     - +0.016
+     - 0.013
+     - 57.4
+     - 81.4
+     - 99.990
+     - 294
+     - 0.004
+   * - tt_hv_cold
+     - 173.18
+     - -0.011
+     - 0.016
+     - 27.5
+     - 38.9
+     - 99.996
+     - 113
+     - 0
+   * - ss_cold_bcs
+     - 156.09
+     - -0.084
+     - 0.004
+     - 65.5
+     - 109.2
+     - 99.991
+     - 495
+     - 0.001
+   * - ff_hot_wcs
+     - 190.31
+     - +0.068
+     - 0.061
+     - 32.3
+     - 42.9
+     - 99.994
+     - 109
+     - 0.008
+
+.. list-table:: Follower and string
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Drift (mV)
+     - gm (uS)
+     - PM Vref, 2p / 8p (deg)
+     - PM Vearly, 2p / 8p (deg)
+     - k_ref code 0 / 31
+     - Noise (uV)
+     - Settled (us)
+   * - ss_hv_cold
+     - 32.64
+     - 0.14
+     - 168.2
+     - 63.6 / 70.9
+     - 69.6 / 75.5
+     - 0.68499 / 0.71498
+     - 20.46
+     - 6.21
+   * - ff_lv_hot
+     - 29.62
+     - 0.47
+     - 114.5
+     - 64.2 / 72.0
+     - 70.1 / 76.4
+     - 0.68476 / 0.71479
+     - 28.44
+     - 4.42
+   * - tt_lv_cold
+     - 32.55
+     - 1.88
+     - 167.7
+     - 63.3 / 70.6
+     - 68.9 / 74.9
+     - 0.68480 / 0.71486
+     - 21.90
+     - 4.92
+   * - tt_hv_hot
+     - 29.73
+     - 2.52
+     - 114.4
+     - 64.6 / 72.4
+     - 70.7 / 76.8
+     - 0.68501 / 0.71497
+     - 26.63
+     - 5.09
+   * - tt_lv_hot
+     - 29.81
+     - 0.27
+     - 112.6
+     - 64.8 / 72.6
+     - 70.8 / 76.9
+     - 0.68504 / 0.71499
+     - 27.01
+     - 4.96
+   * - tt_hv_cold
+     - 32.54
+     - 0.14
+     - 171.2
+     - 63.0 / 70.3
+     - 68.7 / 74.8
+     - 0.68479 / 0.71485
+     - 21.50
+     - 4.89
+   * - ss_cold_bcs
+     - 32.64
+     - 1.71
+     - 164.7
+     - 63.3 / 70.8
+     - 68.5 / 74.7
+     - 0.68460 / 0.71475
+     - 23.59
+     - 4.29
+   * - ff_hot_wcs
+     - 29.66
+     - 2.65
+     - 116.3
+     - 64.7 / 72.4
+     - 71.1 / 77.0
+     - 0.68500 / 0.71488
+     - 25.05
+     - 5.66
+
+With Vcx held at VDD, the off PMOS devices on vcx leak 2.7% of a step's charge per step at ff_hot
+(3.0% at ff_lv_hot, 0.6% at tt and 85 C). The leakage row holds Vcx at 0.70 VDD, where it is
+0.073%, but the first discharge steps start near VDD. That stays open until a conversion at ff_hot
+shows its effect on the code.
 
 Runs not made yet
 -----------------
