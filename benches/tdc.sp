@@ -2,21 +2,23 @@
 .include ../analog/cdc_tdc.sp
 
 * Sweep plan
-* The supplies ramp up in the first period, so no operating point of the latches is needed. Each reading
-* then takes one period: clear with the falling start and stop, then start, then stop after its delay,
-* then the sample at the end of the period. The stop period is longer than the start period by the sweep
-* step, so the delay grows by one step a reading. The first run lets the ring turn freely to find the LSB.
-* The sweep then runs from 2 to 26 LSB in steps of LSB/2 and from 26 to 37 LSB, across the first counter
-* boundary, in steps of LSB/4; finer steps over a whole turn would take several times the CPU budget.
-.param lsb=30p free=3n
-.param period=8n
-.param first1={free+2*lsb} step1={lsb/2} count1=48
-.param first2={26*lsb} step2={lsb/4} count2=44
+* Each reading takes one period: a clear long enough for the ring to come to rest, start, stop after its
+* delay, and the sample two nanoseconds later. The stop period is longer than the start period by the sweep
+* step, so the delay grows by one step a reading, and the stop falls before the next start as long as the
+* wait covers the span of a segment. The first run lets the ring turn freely to find the LSB. The sweep then
+* runs in steps of LSB/2 from 3 to 29 LSB and in steps of LSB/8 from 28 to 37.5 LSB, across the first counter
+* boundary; the TDC reads 0 up to about 4 LSB at tt, the delay of its start path.
+.param lsb=30p free=10n
+.param first1={3*lsb} step1={lsb/2} count1=52
+.param first2={28*lsb} step2={lsb/8} count2=76
+.param wait={0.4n+28*lsb}
+.param period={wait+37.5*lsb+2n}
 .param begin2={(count1+1)*period}
 .param tstop={(count1+count2+1)*period+0.05n}
-.param calibrate={period+6.2n}
+.param calibrate={period+wait+2.5n+70*lsb}
 .param half={vdd/2}
 .csparam period={period}
+.csparam wait={wait}
 .csparam first1={first1}
 .csparam step1={step1}
 .csparam count1={count1}
@@ -29,19 +31,19 @@
 
 * Supplies
 * the TDC has its own source so that its current can be read
-vsupply vdd 0 pwl(0 0 1n {vdd})
-vtdc vdd_tdc 0 pwl(0 0 1n {vdd})
+vsupply vdd 0 pwl(0 0 0.5n {vdd})
+vtdc vdd_tdc 0 pwl(0 0 0.5n {vdd})
 
 * Controller clear
-vclear clear_source 0 pulse(0 {vdd} {period+0.1n} 100p 100p 2n {period})
+vclear clear_source 0 pulse({vdd} 0 {period+wait-0.3n} 100p 100p {period-wait+0.25n} {period})
 xclear clr clear_source vdd 0 sg13g2_buf_1
 
 * Early and signal edges
-vstart start_source 0 pulse(0 {vdd} {period+3n} 100p 100p {period-2.9n} {period})
+vstart start_source 0 pulse(0 {vdd} {period+wait} 100p 100p {period-wait+0.03n} {period})
 xstart start start_source vdd 0 sg13g2_buf_1
-* two segments in series, each a finite pulse train that falls just after its sample
-vstop1 stop_source stop_part pulse(0 {vdd} {period+3n+first1} 100p 100p {period-2.9n-first1} {period+step1} {count1})
-vstop2 stop_part 0 pulse(0 {vdd} {begin2+3n+first2} 100p 100p {period-2.9n-first2} {period+step2} {count2})
+* two segments in series, each a finite pulse train
+vstop1 stop_source stop_part pulse(0 {vdd} {period+wait+first1+free} 100p 100p {period-wait-first1+0.03n} {period+step1} {count1})
+vstop2 stop_part 0 pulse(0 {vdd} {begin2+wait+first2+free} 100p 100p {period-wait-first2+0.03n} {period+step2} {count2})
 xstop stop stop_source vdd 0 sg13g2_buf_1
 
 * Device under test
@@ -82,14 +84,16 @@ cload_hit hit 0 2.5f
 .control
 * Find the LSB from two free ring turns
 tran 10p $&calibrate
-let ring_from = period + 3n
+let ring_from = period + wait
 meas tran turn_first when v(xtdc.n14)=$&half rise=1 td=$&ring_from
 meas tran turn_second when v(xtdc.n14)=$&half rise=2 td=$&ring_from
 let lsb_found = (turn_second - turn_first)/30
-echo "lsb_free_ps = $&lsb_found"
+let lsb_free_ps = 1e12*lsb_found
+echo "lsb_free_ps = $&lsb_free_ps"
 meas tran ring_running_amps avg i(vtdc) from=$&turn_first to=$&turn_second
-let idle_from = period + 1.2n
-let idle_to = period + 2n
+* idle while held clear, as between conversions
+let idle_from = period/2
+let idle_to = period - 0.05n
 meas tran ring_idle_amps avg i(vtdc) from=$&idle_from to=$&idle_to
 let ring_running_ua = -1e6*ring_running_amps
 let ring_idle_ua = -1e6*ring_idle_amps
@@ -105,7 +109,8 @@ tran $&period $&tstop
 * Sample every output at the end of each period
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(ovf) v(corr) v(hit)
 let reading = time/period - 2
-let delay = (reading lt count1)*(first1 + reading*step1) + (reading ge count1)*(first2 + (reading - count1)*step2)
+let second = reading gt (count1 - 0.5)
+let delay = (1 - second)*(first1 + reading*step1) + second*(first2 + (reading - count1)*step2)
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_samples.txt reading delay v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(ovf) v(corr) v(hit)

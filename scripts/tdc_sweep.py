@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tdc_decode import COUNTER_BITS, STAGES, reading  # noqa: E402
+from tdc_decode import COUNTER_BITS, STAGES, TURN, reading  # noqa: E402
 
 SAMPLES = "tdc_samples.txt"
 COLUMNS = (["reading", "delay"] + [f"v(q{i})" for i in range(STAGES)]
@@ -67,21 +67,24 @@ def load(path, vdd):
 
 
 def segments(delays):
-    """Split a sweep into runs of equal steps, as (first index, end index, step)."""
+    """Split a sweep into runs of equal steps, as (first index, end index, step).
+
+    A run may start below the end of the one before it, so that segments can overlap."""
     if len(delays) < 2:
         raise SweepError("a sweep needs at least two points")
     parts = []
     start = 0
     for i in range(1, len(delays)):
-        step = delays[start + 1] - delays[start] if i > start + 1 else None
         gap = delays[i] - delays[i - 1]
-        if gap <= 0:
-            raise SweepError(f"delay does not grow at point {i}")
-        if step is not None and not math.isclose(gap, step, rel_tol=0.05):
+        if i == start + 1:
+            if gap <= 0:
+                raise SweepError(f"delay does not grow at point {i}")
+            continue
+        step = delays[start + 1] - delays[start]
+        if not math.isclose(gap, step, rel_tol=0.05):
             parts.append((start, i, step))
             start = i
-    last = len(delays) - start
-    if last < 2:
+    if len(delays) - start < 2:
         raise SweepError("a segment of one point has no step")
     parts.append((start, len(delays), delays[start + 1] - delays[start]))
     return parts
@@ -113,9 +116,16 @@ def linearity(delays, readings):
     return lsb, dnl
 
 
-def steps_back(readings):
-    """Number of times the reading falls as the delay grows."""
-    return sum(1 for before, after in zip(readings, readings[1:]) if after < before)
+def check_boundary(readings):
+    """Refuse a sweep that does not run from below to above the first counter boundary."""
+    if min(readings) >= TURN or max(readings) <= TURN:
+        raise SweepError(f"readings {min(readings)} to {max(readings)} do not cross the counter boundary at {TURN}")
+
+
+def steps_back(delays, readings):
+    """Number of times the reading falls as the delay grows, over all segments in order of delay."""
+    ordered = [value for _, value in sorted(zip(delays, readings), key=lambda pair: pair[0])]
+    return sum(1 for before, after in zip(ordered, ordered[1:]) if after < before)
 
 
 def main():
@@ -127,8 +137,9 @@ def main():
         delays, readings = load(path, vdd)
         print(f"{len(readings)} readings from {min(readings)} to {max(readings)}", flush=True)
         print(f"{len(segments(delays))} segments", flush=True)
+        check_boundary(readings)
         lsb, dnl = linearity(delays, readings)
-        back = steps_back(readings)
+        back = steps_back(delays, readings)
     except KeyError:
         print("SIGNOFF_VDD is not set", file=sys.stderr)
         return 1

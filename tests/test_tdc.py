@@ -101,7 +101,7 @@ def test_perfect_staircase():
     lsb, dnl = tdc_sweep.linearity(delays, readings)
     assert lsb == pytest.approx(8e-12)
     assert dnl == pytest.approx(0, abs=1e-9)
-    assert tdc_sweep.steps_back(readings) == 0
+    assert tdc_sweep.steps_back(delays, readings) == 0
 
 
 def test_one_code_twice_as_wide():
@@ -127,7 +127,7 @@ def test_swapped_pair_steps_back_once():
     delays, readings = staircase([8] * 40)
     readings[100], readings[104] = readings[104], readings[100]
     assert readings[100] > readings[101]
-    assert tdc_sweep.steps_back(readings) == 1
+    assert tdc_sweep.steps_back(delays, readings) == 1
 
 
 @pytest.mark.parametrize("order", [(12, 11), (11, 12)])
@@ -160,10 +160,36 @@ def test_segments_are_joined():
     assert 34 not in widths or widths[34] == pytest.approx(8e-12)
 
 
+def test_overlapping_segments():
+    delays, readings = staircase([8] * 40)
+    coarse_delays, coarse = delays[:200:4], readings[:200:4]
+    fine_delays, fine = delays[180:], readings[180:]
+    joined_delays, joined = coarse_delays + fine_delays, coarse + fine
+    parts = tdc_sweep.segments(joined_delays)
+    assert [(start, end) for start, end, _ in parts] == [(0, 50), (50, 190)]
+    assert tdc_sweep.steps_back(joined_delays, joined) == 0
+    late = list(joined)
+    late[-1] = 0
+    assert tdc_sweep.steps_back(joined_delays, late) == 1
+
+
+def test_delay_that_does_not_grow():
+    with pytest.raises(tdc_sweep.SweepError):
+        tdc_sweep.segments([0, 1e-12, 2e-12, 2e-12, 2e-12])
+
+
 def test_too_few_points():
     delays, readings = staircase([1] * 40)
     with pytest.raises(tdc_sweep.SweepError):
         tdc_sweep.linearity(delays, readings)
+
+
+def test_sweep_short_of_the_boundary():
+    _, readings = staircase([8] * 30)
+    with pytest.raises(tdc_sweep.SweepError):
+        tdc_sweep.check_boundary(readings)
+    _, readings = staircase([8] * 32)
+    tdc_sweep.check_boundary(readings)
 
 
 def test_too_few_codes():
