@@ -3,135 +3,123 @@
 * Ring stage
 * The b input carries the enable in the first stage only.
 .subckt cdc_tdc_first a b y vdd vss
-* two fingers halve the drain load on the ring node
-xpa y a vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
-* minimum width; conducts only while the ring is held at rest
+xpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* minimum width, conducts only while the ring is held at rest
 xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* signal device next to the output; 2.8u against 3.5u PMOS balances rise and fall
-xna y a mid vss sg13_lv_nmos w=2.8u l=0.13u ng=2
-* wide so that the stack acts as a single device
-xnb mid b vss vss sg13_lv_nmos w=9u l=0.13u ng=4
+xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends
 
-* Same stage with b tied high. The rest PMOS is left out, since its drain adds only 0.3 fF to a 10 fF node.
+* Same stage with b tied high
 .subckt cdc_tdc_stage a y vdd vss
-* as in the first stage
-xpa y a vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
-xna y a mid vss sg13_lv_nmos w=2.8u l=0.13u ng=2
-* always on, matches the enable device of the first stage
-xnb mid vdd vss vss sg13_lv_nmos w=9u l=0.13u ng=4
+xpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u
+xnb mid vdd vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends
 
-* Sampling latch
-* Transparent while gate is high. A clocked keeper takes over as the clocked inverter lets go, so the input
-* never fights a keeper and the sampling instant is set by the clock devices alone.
-.subckt cdc_tdc_latch d gate gateb q vdd vss
-* small data devices keep the ring node load low
-xpd up d vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xpc held gateb up vdd sg13_lv_pmos w=0.8u l=0.13u
-xnc held gate down vss sg13_lv_nmos w=0.5u l=0.13u
-xnd down d vss vss sg13_lv_nmos w=0.5u l=0.13u
-* output inverter, q follows d
-xpq q held vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xnq q held vss vss sg13_lv_nmos w=0.42u l=0.13u
-* clocked keeper, minimum size
-xpk1 keepup q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpk2 held gate keepup vdd sg13_lv_pmos w=0.3u l=0.13u
-xnk2 held gateb keepdown vss sg13_lv_nmos w=0.2u l=0.13u
-xnk1 keepdown q vss vss sg13_lv_nmos w=0.2u l=0.13u
-.ends
-
-* Toggle stage
-* Single-clock flip-flop, toggling on the falling edge of clock. Clear forces the precharge node high,
-* which pulls the output low while clock is low. Nodes float between edges for at most one reading.
-.subckt cdc_tdc_toggle clock clearb q vdd vss
-* unit sizes, each output drives one stage and a pin
-* input stage, transparent while clock is high
-xp1 first q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn1 first clock low1 vss sg13_lv_nmos w=0.42u l=0.13u
-xn2 low1 q vss vss sg13_lv_nmos w=0.42u l=0.13u
-* precharge stage, discharged while clock is high
-* Clocked devices sit next to the supply, so no internal node shares charge with a floating output.
-xp3 high2 clock vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 second first high2 vdd sg13_lv_pmos w=0.6u l=0.13u
-xn3 second clock vss vss sg13_lv_nmos w=0.42u l=0.13u
+* Edge-triggered flip-flop core
+* True single-phase flip-flop, sampling d on the rising clock edge. out is the inverse of the sampled d,
+* driven while clock is high and held on its node while clock is low.
+.subckt cdc_tdc_core d clock first second out vdd vss
+* input stage, transparent while clock is low
+* A wide pull-up against a narrow pull-down brings the sampling instant of falling data close to that of
+* rising data.
+xp1 up1 d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 first clock up1 vdd sg13_lv_pmos w=2u l=0.13u
+xn1 first d vss vss sg13_lv_nmos w=0.15u l=0.13u
+* precharge stage, evaluates while clock is high
+* a small data device keeps the load on first low, a wide clock device discharges second quickly
+xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn2 second first low2 vss sg13_lv_nmos w=0.4u l=0.13u
+xn3 low2 clock vss vss sg13_lv_nmos w=2u l=0.13u
 * output stage
-xp5 high3 second vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xp4 q clock high3 vdd sg13_lv_pmos w=0.84u l=0.13u
-xn4 q second vss vss sg13_lv_nmos w=0.42u l=0.13u
-* minimum width, fights nothing once clock is low
-xpr second clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp4 out second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn4 out second low3 vss sg13_lv_nmos w=0.6u l=0.13u
+xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends
+
+* Sampling flip-flop, cleared to a ring level of 1
+.subckt cdc_tdc_sample_high d clock clear clearb q vdd vss
+xcore d clock first second out vdd vss cdc_tdc_core
+* clock is low while clear is high, so nothing drives out
+xnc out clear vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpq q out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnq q out vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends
+
+* Sampling flip-flop, cleared to a ring level of 0
+.subckt cdc_tdc_sample_low d clock clear clearb q vdd vss
+xcore d clock first second out vdd vss cdc_tdc_core
+xpc out clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpq q out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnq q out vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends
+
+* Counter stage
+* True single-phase toggle on the rising edge of clock, so q counts the falling edges of the previous stage's
+* q. The clock rests high, which lets clear force the precharge node low without a fight. The keeper holds
+* the precharge node high for as long as the clock stays high, which can be a whole reading in the upper
+* stages.
+.subckt cdc_tdc_toggle clock clear q carry vdd vss
+* input stage, transparent while clock is low
+xp1 up1 carry vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp2 first clock up1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xn1 first carry vss vss sg13_lv_nmos w=0.3u l=0.13u
+* precharge stage
+xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn2 second first low2 vss sg13_lv_nmos w=0.8u l=0.13u
+xn3 low2 clock vss vss sg13_lv_nmos w=0.8u l=0.13u
+* output stage
+xp4 carry second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn4 carry second low3 vss sg13_lv_nmos w=0.6u l=0.13u
+xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnc second clear vss vss sg13_lv_nmos w=0.5u l=0.13u
+* weak keeper
+xpk second carry vdd vdd sg13_lv_pmos w=0.15u l=2u
+xpq q carry vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnq q carry vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
 .subckt cdc_tdc vdd vss start stop clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
 + c0 c1 c2 c3 c4 c5 c6 ovf corr hit
 
 * Input buffers
-* unit inverters keep the input loads small
-xpstarta startb start vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xnstarta startb start vss vss sg13_lv_nmos w=0.42u l=0.13u
-xpstopa stopb stop vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xnstopa stopb stop vss vss sg13_lv_nmos w=0.42u l=0.13u
-* four times unit, drives the gate and hit
-xpstopb sample stopb vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2
-xnstopb sample stopb vss vss sg13_lv_nmos w=1.68u l=0.13u ng=2
-* clear tree; clearb drives every reset device
+xpstart startb start vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xnstart startb start vss vss sg13_lv_nmos w=0.42u l=0.13u
+xpstop stopb stop vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xnstop stopb stop vss vss sg13_lv_nmos w=0.42u l=0.13u
 xpclra clearb clr vdd vdd sg13_lv_pmos w=1.68u l=0.13u
 xnclra clearb clr vss vss sg13_lv_nmos w=0.84u l=0.13u
 xpclrb clear clearb vdd vdd sg13_lv_pmos w=1.68u l=0.13u
 xnclrb clear clearb vss vss sg13_lv_nmos w=0.84u l=0.13u
 
-* Sampling gate
-* Close every latch at the stop edge and keep them closed through hit, but open them while clear is high so
-* that a cleared TDC shows the ring at rest.
-* stacked pull-down sized for the closing edge into 15 latches
-xngs gate sample gate1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xngh gate hit gate1 vss sg13_lv_nmos w=1u l=0.13u
-xngc gate1 clearb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* pull-up reopens the latches at clear, not timed
-xpgs gateup sample vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xpgh gate hit gateup vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xpgc gate clearb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Inverse gate, taken from stopb one stage ahead of gate. Its pull-up is sized so that gateb crosses as gate
-* does. Skew between the two moves the sampling instant of falling ring nodes against rising ones.
-* pull-up width sets the skew
-xpgb1 gatebup stopb vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=2
-xpgb2 gatebup hitb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xpgb3 gateb clear gatebup vdd sg13_lv_pmos w=2.8u l=0.13u ng=2
-* pull-down acts only at clear, not timed
-xngb1 gateb stopb gatebmid vss sg13_lv_nmos w=1u l=0.13u
-xngb2 gatebmid hitb vss vss sg13_lv_nmos w=1u l=0.13u
-xngb3 gateb clear vss vss sg13_lv_nmos w=1u l=0.13u
-* unit inverter
-xphitb hitb hit vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xnhitb hitb hit vss vss sg13_lv_nmos w=0.42u l=0.13u
+* Sampling clock
+* sample rises with stop and is held high by hit until clear, so every flip-flop holds its state statically.
+* Clear pulls it low, so that the clear devices never fight a flip-flop's clocked stages. It drives 17
+* flip-flops and the gating latch.
+xpsa sampleup stopb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsb sampleup hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpsc sample clear sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xnsa sample stopb lowsample vss sg13_lv_nmos w=2u l=0.13u
+xnsb lowsample hitb vss vss sg13_lv_nmos w=2u l=0.13u
+xnsc sample clear vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpsi sampleb sample vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xnsi sampleb sample vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Stop flag
-* Single-clock flip-flop on the rising sample edge. Its data input is clear, so an edge seen while clear is high
-* leaves hit low, and a stop still high after clear cannot set it.
-* unit sizes, hit drives three gates
-xph1 hitup1 clear vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xph2 hitfirst sample hitup1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xnh1 hitfirst clear vss vss sg13_lv_nmos w=0.42u l=0.13u
-xph3 hitsecond sample vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xnh2 hitsecond hitfirst hitlow2 vss sg13_lv_nmos w=0.6u l=0.13u
-xnh3 hitlow2 sample vss vss sg13_lv_nmos w=0.6u l=0.13u
-xph4 hit hitsecond vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xnh5 hit hitsecond hitlow3 vss sg13_lv_nmos w=0.6u l=0.13u
-xnh4 hitlow3 sample vss vss sg13_lv_nmos w=0.6u l=0.13u
-* clear
-xphr hitsecond clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xnhr hit clear vss vss sg13_lv_nmos w=0.42u l=0.13u
+* Samples clearb at the sampling edge, so a stop seen while clear is high leaves hit low.
+xhit clearb sample hitfirst hitsecond hitb vdd vss cdc_tdc_core
+xphc hitb clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xphq hit hitb vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xnhq hit hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Ring enable
-* Hit stops the ring a flip-flop delay after the stop edge, when every latch has closed.
-* three series PMOS, three times unit width
-xpe1 enableup1 startb vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xpe2 enableup2 hit enableup1 vdd sg13_lv_pmos w=2.5u l=0.13u
-xpe3 enable clear enableup2 vdd sg13_lv_pmos w=2.5u l=0.13u
-xne1 enable startb vss vss sg13_lv_nmos w=0.84u l=0.13u
-xne2 enable hit vss vss sg13_lv_nmos w=0.42u l=0.13u
-xne3 enable clear vss vss sg13_lv_nmos w=0.42u l=0.13u
+xpe1 enableup1 startb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpe2 enableup2 sample enableup1 vdd sg13_lv_pmos w=2u l=0.13u
+xpe3 enable clear enableup2 vdd sg13_lv_pmos w=2u l=0.13u
+xne1 enable startb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xne2 enable sample vss vss sg13_lv_nmos w=0.6u l=0.13u
+xne3 enable clear vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * Gated ring
 xs0 n14 enable n0 vdd vss cdc_tdc_first
@@ -150,54 +138,62 @@ xs12 n11 n12 vdd vss cdc_tdc_stage
 xs13 n12 n13 vdd vss cdc_tdc_stage
 xs14 n13 n14 vdd vss cdc_tdc_stage
 
-* Sampling latches
-xq0 n0 gate gateb q0 vdd vss cdc_tdc_latch
-xq1 n1 gate gateb q1 vdd vss cdc_tdc_latch
-xq2 n2 gate gateb q2 vdd vss cdc_tdc_latch
-xq3 n3 gate gateb q3 vdd vss cdc_tdc_latch
-xq4 n4 gate gateb q4 vdd vss cdc_tdc_latch
-xq5 n5 gate gateb q5 vdd vss cdc_tdc_latch
-xq6 n6 gate gateb q6 vdd vss cdc_tdc_latch
-xq7 n7 gate gateb q7 vdd vss cdc_tdc_latch
-xq8 n8 gate gateb q8 vdd vss cdc_tdc_latch
-xq9 n9 gate gateb q9 vdd vss cdc_tdc_latch
-xq10 n10 gate gateb q10 vdd vss cdc_tdc_latch
-xq11 n11 gate gateb q11 vdd vss cdc_tdc_latch
-xq12 n12 gate gateb q12 vdd vss cdc_tdc_latch
-xq13 n13 gate gateb q13 vdd vss cdc_tdc_latch
-xq14 n14 gate gateb q14 vdd vss cdc_tdc_latch
+* Sampling flip-flops
+xq0 n0 sample clear clearb q0 vdd vss cdc_tdc_sample_high
+xq1 n1 sample clear clearb q1 vdd vss cdc_tdc_sample_low
+xq2 n2 sample clear clearb q2 vdd vss cdc_tdc_sample_high
+xq3 n3 sample clear clearb q3 vdd vss cdc_tdc_sample_low
+xq4 n4 sample clear clearb q4 vdd vss cdc_tdc_sample_high
+xq5 n5 sample clear clearb q5 vdd vss cdc_tdc_sample_low
+xq6 n6 sample clear clearb q6 vdd vss cdc_tdc_sample_high
+xq7 n7 sample clear clearb q7 vdd vss cdc_tdc_sample_low
+xq8 n8 sample clear clearb q8 vdd vss cdc_tdc_sample_high
+xq9 n9 sample clear clearb q9 vdd vss cdc_tdc_sample_low
+xq10 n10 sample clear clearb q10 vdd vss cdc_tdc_sample_high
+xq11 n11 sample clear clearb q11 vdd vss cdc_tdc_sample_low
+xq12 n12 sample clear clearb q12 vdd vss cdc_tdc_sample_high
+xq13 n13 sample clear clearb q13 vdd vss cdc_tdc_sample_low
+xq14 n14 sample clear clearb q14 vdd vss cdc_tdc_sample_high
 
-* Turn clock
-* The counter runs from the sampling latch of the last stage, so the count always agrees with q14 and no
-* correction is needed; corr is tied low. Count falls when q14 rises, once a turn. Three inverters restore a
-* partial dip of q14 near the sampling edge, which would otherwise half-discharge a flip-flop node.
-* small first input, so that latch 14 sees the same load as the others
-xpcounta counta q14 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xncounta counta q14 vss vss sg13_lv_nmos w=0.2u l=0.13u
-xpcountb countb counta vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xncountb countb counta vss vss sg13_lv_nmos w=0.42u l=0.13u
-xpcount count countb vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xncount count countb vss vss sg13_lv_nmos w=0.42u l=0.13u
-* unit NMOS holds the output low
-xcorr corr vdd vss vss sg13_lv_nmos w=0.42u l=0.13u
+* Clock-gating latch
+* The counter is clocked from stage 6, which rises 22 stage delays into each turn, far from the turn edge at
+* stage 14 that the decoder sees. The latch passes stage 6 until the sampling edge and then holds it, so its
+* level tells whether the count already includes the current turn.
+xpl1 latchup n6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpl2 latchb sample latchup vdd sg13_lv_pmos w=0.5u l=0.13u
+xnl2 latchb sampleb latchdown vss sg13_lv_nmos w=0.3u l=0.13u
+xnl1 latchdown n6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xplq turn latchb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xnlq turn latchb vss vss sg13_lv_nmos w=0.6u l=0.13u
+* clocked feedback, minimum size
+xplk1 keepup turn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xplk2 latchb sampleb keepup vdd sg13_lv_pmos w=0.3u l=0.13u
+xnlk2 latchb sample keepdown vss sg13_lv_nmos w=0.2u l=0.13u
+xnlk1 keepdown turn vss vss sg13_lv_nmos w=0.2u l=0.13u
+
+* Correction bit
+* corr = turn and hit, so it moves only after the sampling edge
+xpr1 corrup latchb vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xpr2 corr hitb corrup vdd sg13_lv_pmos w=0.84u l=0.13u
+xnr1 corr latchb vss vss sg13_lv_nmos w=0.42u l=0.13u
+xnr2 corr hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Turn counter
-xc0 count clearb c0 vdd vss cdc_tdc_toggle
-xc1 c0 clearb c1 vdd vss cdc_tdc_toggle
-xc2 c1 clearb c2 vdd vss cdc_tdc_toggle
-xc3 c2 clearb c3 vdd vss cdc_tdc_toggle
-xc4 c3 clearb c4 vdd vss cdc_tdc_toggle
-xc5 c4 clearb c5 vdd vss cdc_tdc_toggle
-xc6 c5 clearb c6 vdd vss cdc_tdc_toggle
+xc0 turn clear c0 carry0 vdd vss cdc_tdc_toggle
+xc1 carry0 clear c1 carry1 vdd vss cdc_tdc_toggle
+xc2 carry1 clear c2 carry2 vdd vss cdc_tdc_toggle
+xc3 carry2 clear c3 carry3 vdd vss cdc_tdc_toggle
+xc4 carry3 clear c4 carry4 vdd vss cdc_tdc_toggle
+xc5 carry4 clear c5 carry5 vdd vss cdc_tdc_toggle
+xc6 carry5 clear c6 carry6 vdd vss cdc_tdc_toggle
 
 * Sticky overflow
-* Discharged when c6 rises and read out when c6 falls, on the wrap from 127 to 0.
-* unit sizes
+* Discharged while c6 is high and read out once it falls, on the wrap from 127 to 0.
 xno1 overflow c6 vss vss sg13_lv_nmos w=0.42u l=0.13u
 xpo2 ovfup overflow vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 xpo1 ovf c6 ovfup vdd sg13_lv_pmos w=0.84u l=0.13u
 xno2 ovf overflow vss vss sg13_lv_nmos w=0.42u l=0.13u
-* clear
+xno3 ovf c6 vss vss sg13_lv_nmos w=0.42u l=0.13u
 xpor overflow clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * Wire loads
@@ -217,14 +213,12 @@ cw_n11 n11 vss 1f
 cw_n12 n12 vss 1f
 cw_n13 n13 vss 1f
 cw_n14 n14 vss 1f
-* wire estimate, gate and clear lines across 15 latches and 9 flip-flops
-cw_sample sample vss 2f
-cw_gate gate vss 5f
-cw_gateb gateb vss 5f
-cw_clear clear vss 3f
-cw_clearb clearb vss 5f
+* wire estimate, sampling and clear lines across 17 flip-flops
+cw_sample sample vss 5f
+cw_clear clear vss 4f
+cw_clearb clearb vss 3f
 * wire estimate
 cw_enable enable vss 2f
-cw_count count vss 2f
+cw_turn turn vss 2f
 cw_hit hit vss 2f
 .ends

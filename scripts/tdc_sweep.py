@@ -10,10 +10,10 @@ from tdc_decode import COUNTER_BITS, STAGES, TURN, reading  # noqa: E402
 SAMPLES = "tdc_samples.txt"
 COLUMNS = (["reading", "delay"] + [f"v(q{i})" for i in range(STAGES)]
            + [f"v(c{i})" for i in range(COUNTER_BITS)] + ["v(ovf)", "v(corr)", "v(hit)"])
-# Sweeps finer than this many points a code are refused
-LEAST_POINTS_PER_CODE = 2
-# A sweep must cover at least one ring turn of whole codes
-LEAST_CODES = 30
+# Fewer points a code than this cannot judge a DNL of a few tenths of an LSB
+LEAST_POINTS_PER_CODE = 8
+# A sweep must cover a ring turn and a half of whole codes
+LEAST_CODES = 40
 
 
 class SweepError(Exception):
@@ -53,8 +53,8 @@ def load(path, vdd):
             raise SweepError(f"{path} line {number}: {error}") from None
         if not all(math.isfinite(value) for value in values.values()):
             raise SweepError(f"{path} line {number} holds a value that is not finite")
-        # skip the initial state before the first reading
-        if values["reading"] < 0:
+        # skip the state before the first reading
+        if values["reading"] < -0.5:
             continue
         bits = {name: level(values[name], vdd) for name in COLUMNS[2:]}
         if bits["v(hit)"] != 1 or bits["v(ovf)"] != 0:
@@ -66,66 +66,77 @@ def load(path, vdd):
     return delays, readings
 
 
-def segments(delays):
-    """Split a sweep into runs of equal steps, as (first index, end index, step).
-
-    A run may start below the end of the one before it, so that segments can overlap."""
+def sweep_step(delays):
+    """Common step of a sweep whose delay grows evenly, refusing any other."""
     if len(delays) < 2:
         raise SweepError("a sweep needs at least two points")
-    parts = []
-    start = 0
+    step = (delays[-1] - delays[0]) / (len(delays) - 1)
+    if step <= 0:
+        raise SweepError("the delay does not grow")
     for i in range(1, len(delays)):
-        gap = delays[i] - delays[i - 1]
-        if i == start + 1:
-            if gap <= 0:
-                raise SweepError(f"delay does not grow at point {i}")
-            continue
-        step = delays[start + 1] - delays[start]
-        if not math.isclose(gap, step, rel_tol=0.05):
-            parts.append((start, i, step))
-            start = i
-    if len(delays) - start < 2:
-        raise SweepError("a segment of one point has no step")
-    parts.append((start, len(delays), delays[start + 1] - delays[start]))
-    return parts
+        if not math.isclose(delays[i] - delays[i - 1], step, rel_tol=0.01):
+            raise SweepError(f"uneven delay step at point {i}")
+    return step
+
+
+def ends(delays, readings):
+    """Readings at the shortest and the longest delay, which bound the codes that the sweep covers whole."""
+    ordered = sorted(zip(delays, readings), key=lambda pair: pair[0])
+    low, high = ordered[0][1], ordered[-1][1]
+    if high <= low:
+        raise SweepError(f"the sweep runs from {low} to {high}")
+    return low, high
 
 
 def code_widths(delays, readings):
-    """Width of every code strictly between the first and the last of each segment (code density)."""
-    widths = {}
-    for start, end, step in segments(delays):
-        part = readings[start:end]
-        low, high = sorted((part[0], part[-1]))
-        for code in range(low + 1, high):
-            widths[code] = widths.get(code, 0.0) + step * part.count(code)
-    return widths
+    """Points that fall in every code strictly between the first and the last reading (code density)."""
+    low, high = ends(delays, readings)
+    return {code: readings.count(code) for code in range(low + 1, high)}
 
 
 def linearity(delays, readings):
-    """LSB and worst absolute DNL from code density over whole codes."""
+    """LSB in seconds and the worst absolute DNL in LSB, from the code density of every reading."""
+    step = sweep_step(delays)
     widths = code_widths(delays, readings)
     if len(widths) < LEAST_CODES:
         raise SweepError(f"only {len(widths)} whole codes, at least {LEAST_CODES} needed")
-    lsb = sum(widths.values()) / len(widths)
-    if lsb <= 0:
-        raise SweepError("no whole code was hit")
-    points = sum(1 for start, end, step in segments(delays) for _ in range(start, end))
-    if points < LEAST_POINTS_PER_CODE * len(widths):
-        raise SweepError(f"{points} points for {len(widths)} codes, at least {LEAST_POINTS_PER_CODE} a code needed")
-    dnl = max(abs(width / lsb - 1) for width in widths.values())
-    return lsb, dnl
-
-
-def check_boundary(readings):
-    """Refuse a sweep that does not run from below to above the first counter boundary."""
-    if min(readings) >= TURN or max(readings) <= TURN:
-        raise SweepError(f"readings {min(readings)} to {max(readings)} do not cross the counter boundary at {TURN}")
+    points = sum(widths.values()) / len(widths)
+    if points < LEAST_POINTS_PER_CODE:
+        raise SweepError(f"{points:.2f} points a code, at least {LEAST_POINTS_PER_CODE} needed")
+    dnl = max(abs(width / points - 1) for width in widths.values())
+    return points * step, dnl
 
 
 def steps_back(delays, readings):
-    """Number of times the reading falls as the delay grows, over all segments in order of delay."""
+    """Number of times the reading falls as the delay grows."""
     ordered = [value for _, value in sorted(zip(delays, readings), key=lambda pair: pair[0])]
     return sum(1 for before, after in zip(ordered, ordered[1:]) if after < before)
+
+
+def largest_error(delays, readings, lsb):
+    """Largest distance in LSB between a reading and the ideal staircase of the same LSB.
+
+    Transitions come from the code density, so one wild reading moves them by a single step at most. The
+    staircase is placed on their mean and clipped to the range of the sweep."""
+    step = sweep_step(delays)
+    low, high = ends(delays, readings)
+    edges = []
+    for code in range(low + 1, high + 1):
+        transition = delays[0] + step * (sum(1 for value in readings if value < code) - 0.5)
+        edges.append(transition - (code - low) * lsb)
+    origin = sum(edges) / len(edges)
+    worst = 0
+    for delay, value in zip(delays, readings):
+        ideal = low + math.floor((delay - origin) / lsb + 1e-9)
+        ideal = min(max(ideal, low), high)
+        worst = max(worst, abs(value - ideal))
+    return worst
+
+
+def check_wrap(readings):
+    """Refuse a sweep that does not run from below to above the first counter wrap."""
+    if min(readings) >= TURN - 2 or max(readings) <= TURN + 2:
+        raise SweepError(f"readings {min(readings)} to {max(readings)} do not cross the counter wrap at {TURN}")
 
 
 def main():
@@ -136,10 +147,10 @@ def main():
         print(f"reading {path} at {vdd} V", flush=True)
         delays, readings = load(path, vdd)
         print(f"{len(readings)} readings from {min(readings)} to {max(readings)}", flush=True)
-        print(f"{len(segments(delays))} segments", flush=True)
-        check_boundary(readings)
+        check_wrap(readings)
         lsb, dnl = linearity(delays, readings)
         back = steps_back(delays, readings)
+        error = largest_error(delays, readings, lsb)
     except KeyError:
         print("SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
@@ -149,6 +160,7 @@ def main():
     print(f"lsb_ps = {lsb * 1e12:.3f}")
     print(f"dnl_lsb = {dnl:.3f}")
     print(f"steps_back = {back}")
+    print(f"max_error_lsb = {error}")
     return 0
 
 

@@ -15,6 +15,7 @@ import tdc_sweep  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "tdc_decode.csv")
 VDD = 1.2
+STEP = 5e-12
 
 
 def ring_state(position):
@@ -29,28 +30,36 @@ def ring_state(position):
     return [bit ^ rest for bit, rest in zip(flipped, tdc_decode.REST)]
 
 
+def outputs(value):
+    """Ring bits, count and correction that the TDC holds for a reading, with the counter edge at 22."""
+    turns, position = divmod(value, tdc_decode.TURN)
+    counted = position >= 22
+    return ring_state(position), turns + counted, int(counted)
+
+
 def load_cases():
     with open(CASES) as handle:
-        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
+        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
     header, body = rows[0], rows[1:]
     assert header == ["q", "c", "corr", "reading"]
     return [([int(bit) for bit in q], int(c), int(corr), int(value)) for q, c, corr, value in body]
 
 
 def write_samples(path, delays, readings, vdd=VDD):
-    """Bench-style sample file for a list of readings without correction."""
+    """Bench-style sample file for a list of readings."""
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + tdc_sweep.COLUMNS) + "\n")
+        handle.write(" ".join(["0", "-1", "0"] + ["0"] * (len(tdc_sweep.COLUMNS) - 2)) + "\n")
         for k, (delay, value) in enumerate(zip(delays, readings)):
-            count, position = divmod(value, tdc_decode.TURN)
-            bits = ring_state(position) + [(count >> i) & 1 for i in range(tdc_decode.COUNTER_BITS)] + [0, 0, 1]
+            q, count, corr = outputs(value)
+            bits = q + [(count >> i) & 1 for i in range(tdc_decode.COUNTER_BITS)] + [0, corr, 1]
             levels = [f"{bit * vdd:.4e}" for bit in bits]
-            handle.write(" ".join([f"{k * 8e-9:.4e}", str(k), f"{delay:.6e}"] + levels) + "\n")
+            handle.write(" ".join([f"{(k + 1) * 6e-9:.4e}", str(k), f"{delay:.6e}"] + levels) + "\n")
 
 
-def staircase(widths, step=1e-12):
+def staircase(widths, step=STEP):
     """Readings of a sweep in equal steps, with the number of points of each code given."""
-    delays, readings = [], []
+    readings = []
     for code, points in enumerate(widths):
         readings += [code] * points
     delays = [k * step for k in range(len(readings))]
@@ -66,7 +75,15 @@ def test_rest_pattern_reads_zero():
 @pytest.mark.parametrize("position", range(tdc_decode.TURN))
 def test_every_position_of_a_turn(position):
     assert tdc_decode.fine(ring_state(position)) == position
-    assert tdc_decode.reading(ring_state(position), 3, 1) == 4 * tdc_decode.TURN + position
+    q, count, corr = outputs(3 * tdc_decode.TURN + position)
+    assert tdc_decode.reading(q, count, corr) == 3 * tdc_decode.TURN + position
+
+
+def test_correction_only_in_the_second_half():
+    assert tdc_decode.reading(ring_state(25), 2, 1) == 55
+    assert tdc_decode.reading(ring_state(25), 2, 0) == 85
+    assert tdc_decode.reading(ring_state(5), 2, 1) == 65
+    assert tdc_decode.reading(ring_state(5), 2, 0) == 65
 
 
 def test_decode_rejects_bad_input():
@@ -78,124 +95,126 @@ def test_decode_rejects_bad_input():
         tdc_decode.reading(list(tdc_decode.REST), 0, 2)
 
 
-def test_simulated_cases():
+def test_hand_cases():
     cases = load_cases()
-    assert len(cases) >= 40
-    print(f"{len(cases)} simulated readings")
+    assert len(cases) >= 25
+    print(f"{len(cases)} hand-decoded readings")
     for q, c, corr, value in cases:
         assert tdc_decode.reading(q, c, corr) == value, (q, c, corr)
 
 
-def test_cases_cover_the_boundary():
+def test_hand_cases_cover_the_wrap():
     cases = load_cases()
-    assert any(tdc_decode.fine(q) == 29 and c == 0 for q, c, _, _ in cases)
+    assert any(tdc_decode.fine(q) == 29 and corr == 1 for q, _, corr, _ in cases)
     assert any(tdc_decode.fine(q) == 0 and c == 1 for q, c, _, _ in cases)
-    assert any(tdc_decode.fine(q) > 15 for q, _, _, _ in cases)
-    assert any(0 < tdc_decode.fine(q) <= 15 for q, _, _, _ in cases)
+    assert any(tdc_decode.fine(q) == 22 and corr == 0 for q, _, corr, _ in cases)
+    assert any(tdc_decode.fine(q) == 22 and corr == 1 for q, _, corr, _ in cases)
+
+
+def test_rtl_decoder_on_hand_cases(tmp_path):
+    image = tmp_path / "tb_cdc_tdc_decode.vvp"
+    sources = ["rtl/cdc_tdc_decode.sv", "tests/rtl/tb_cdc_tdc_decode.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_cdc_tdc_decode", *sources],
+                   cwd=ROOT, check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, check=True)
+    print(done.stdout)
+    lines = [line for line in done.stdout.splitlines() if "passed" in line]
+    assert lines, "the testbench printed no summary"
+    passed, failed = (int(word) for word in lines[-1].replace(",", "").split()[::2])
+    assert failed == 0 and "FAIL" not in done.stdout
+    assert passed == len(load_cases())
 
 
 # Linearity
 
 def test_perfect_staircase():
-    delays, readings = staircase([8] * 40)
+    delays, readings = staircase([10] * 48)
     lsb, dnl = tdc_sweep.linearity(delays, readings)
-    assert lsb == pytest.approx(8e-12)
+    assert lsb == pytest.approx(10 * STEP)
     assert dnl == pytest.approx(0, abs=1e-9)
     assert tdc_sweep.steps_back(delays, readings) == 0
+    assert tdc_sweep.largest_error(delays, readings, lsb) == 0
 
 
-def test_one_code_twice_as_wide():
-    widths = [8] * 40
-    widths[20] = 16
+@pytest.mark.parametrize("order", [(16, 4), (4, 16)])
+def test_dnl_of_six_tenths(order):
+    widths = [10] * 48
+    widths[12], widths[33] = order
     delays, readings = staircase(widths)
     lsb, dnl = tdc_sweep.linearity(delays, readings)
-    # 38 inner codes of 8 points and one of 16
-    assert lsb == pytest.approx((37 * 8 + 16) / 38 * 1e-12)
-    assert dnl == pytest.approx(16 / (lsb / 1e-12) - 1)
-    assert 0.9 < dnl < 1.0
+    assert lsb == pytest.approx(10 * STEP)
+    assert dnl == pytest.approx(0.6)
+    assert dnl < 0.7
+    assert tdc_sweep.largest_error(delays, readings, lsb) <= 1
+
+
+@pytest.mark.parametrize("order", [(19, 1), (1, 19)])
+def test_dnl_of_nine_tenths(order):
+    widths = [10] * 48
+    widths[12], widths[33] = order
+    delays, readings = staircase(widths)
+    _, dnl = tdc_sweep.linearity(delays, readings)
+    assert dnl == pytest.approx(0.9)
+    assert dnl > 0.7
 
 
 def test_missing_code():
-    widths = [8] * 40
-    widths[12] = 0
+    widths = [10] * 48
+    widths[20], widths[21] = 0, 20
     delays, readings = staircase(widths)
     _, dnl = tdc_sweep.linearity(delays, readings)
     assert dnl == pytest.approx(1.0)
 
 
-def test_swapped_pair_steps_back_once():
-    delays, readings = staircase([8] * 40)
-    readings[100], readings[104] = readings[104], readings[100]
-    assert readings[100] > readings[101]
+def test_reading_a_turn_high():
+    delays, readings = staircase([10] * 48)
+    readings[295] += tdc_decode.TURN
+    lsb, dnl = tdc_sweep.linearity(delays, readings)
+    assert tdc_sweep.largest_error(delays, readings, lsb) == tdc_decode.TURN
     assert tdc_sweep.steps_back(delays, readings) == 1
 
 
-@pytest.mark.parametrize("order", [(12, 11), (11, 12)])
-def test_worst_of_two_wide_codes(order):
-    widths = [8] * 40
-    widths[10], widths[30] = order
-    delays, readings = staircase(widths)
-    lsb, dnl = tdc_sweep.linearity(delays, readings)
-    assert dnl == pytest.approx(12 / (lsb / 1e-12) - 1)
+def test_reading_one_high_next_to_a_transition():
+    delays, readings = staircase([10] * 48)
+    readings[299] += 1
+    lsb, _ = tdc_sweep.linearity(delays, readings)
+    assert tdc_sweep.largest_error(delays, readings, lsb) == 1
+    readings[295] += 2
+    assert tdc_sweep.largest_error(delays, readings, lsb) == 2
 
 
-@pytest.mark.parametrize("order", [(4, 10), (10, 4)])
-def test_worst_of_wide_and_narrow_codes(order):
-    widths = [8] * 40
-    widths[10], widths[30] = order
-    delays, readings = staircase(widths)
-    lsb, dnl = tdc_sweep.linearity(delays, readings)
-    assert dnl == pytest.approx(1 - 4 / (lsb / 1e-12))
+def test_swapped_pair_steps_back_once():
+    delays, readings = staircase([10] * 48)
+    readings[99], readings[100] = readings[100], readings[99]
+    assert readings[99] > readings[100]
+    assert tdc_sweep.steps_back(delays, readings) == 1
 
 
-def test_segments_are_joined():
-    first_delays, first = staircase([8] * 36)
-    second = [code + 50 for code in first[:40]]
-    second_delays = [1e-9 + k * 2e-12 for k in range(40)]
-    delays = first_delays + second_delays
-    parts = tdc_sweep.segments(delays)
-    assert [(start, end) for start, end, _ in parts] == [(0, 288), (288, 328)]
-    widths = tdc_sweep.code_widths(delays, first + second)
-    assert widths[51] == pytest.approx(16e-12)
-    assert 34 not in widths or widths[34] == pytest.approx(8e-12)
-
-
-def test_overlapping_segments():
-    delays, readings = staircase([8] * 40)
-    coarse_delays, coarse = delays[:200:4], readings[:200:4]
-    fine_delays, fine = delays[180:], readings[180:]
-    joined_delays, joined = coarse_delays + fine_delays, coarse + fine
-    parts = tdc_sweep.segments(joined_delays)
-    assert [(start, end) for start, end, _ in parts] == [(0, 50), (50, 190)]
-    assert tdc_sweep.steps_back(joined_delays, joined) == 0
-    late = list(joined)
-    late[-1] = 0
-    assert tdc_sweep.steps_back(joined_delays, late) == 1
-
-
-def test_delay_that_does_not_grow():
-    with pytest.raises(tdc_sweep.SweepError):
-        tdc_sweep.segments([0, 1e-12, 2e-12, 2e-12, 2e-12])
-
-
-def test_too_few_points():
-    delays, readings = staircase([1] * 40)
+def test_uneven_delay_step():
+    delays, readings = staircase([10] * 48)
+    delays[7] += 0.3 * STEP
     with pytest.raises(tdc_sweep.SweepError):
         tdc_sweep.linearity(delays, readings)
 
 
-def test_sweep_short_of_the_boundary():
-    _, readings = staircase([8] * 30)
+def test_too_few_points_a_code():
+    delays, readings = staircase([4] * 48)
     with pytest.raises(tdc_sweep.SweepError):
-        tdc_sweep.check_boundary(readings)
-    _, readings = staircase([8] * 32)
-    tdc_sweep.check_boundary(readings)
+        tdc_sweep.linearity(delays, readings)
 
 
 def test_too_few_codes():
-    delays, readings = staircase([8] * 20)
+    delays, readings = staircase([10] * 30)
     with pytest.raises(tdc_sweep.SweepError):
         tdc_sweep.linearity(delays, readings)
+
+
+def test_sweep_short_of_the_wrap():
+    _, readings = staircase([10] * 30)
+    with pytest.raises(tdc_sweep.SweepError):
+        tdc_sweep.check_wrap(readings)
+    _, readings = staircase([10] * 40)
+    tdc_sweep.check_wrap(readings)
 
 
 # Sample file
@@ -207,14 +226,27 @@ def run_sweep(folder):
 
 
 def test_sample_file_end_to_end(tmp_path):
-    delays, readings = staircase([8] * 40)
+    widths = [10] * 48
+    widths[12], widths[33] = 16, 4
+    delays, readings = staircase(widths)
     write_samples(tmp_path / tdc_sweep.SAMPLES, delays, readings)
     result = run_sweep(tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert "dnl_lsb = 0.000" in result.stdout
+    assert "dnl_lsb = 0.600" in result.stdout
     assert "steps_back = 0" in result.stdout
-    assert "lsb_ps = 8.000" in result.stdout
+    assert "lsb_ps = 50.000" in result.stdout
+    assert "max_error_lsb = 1" in result.stdout
+
+
+def test_sample_file_a_turn_high(tmp_path):
+    delays, readings = staircase([10] * 48)
+    readings[200] += tdc_decode.TURN
+    write_samples(tmp_path / tdc_sweep.SAMPLES, delays, readings)
+    result = run_sweep(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "max_error_lsb = 30" in result.stdout
+    assert "steps_back = 1" in result.stdout
 
 
 def test_sample_file_missing(tmp_path):
@@ -224,7 +256,7 @@ def test_sample_file_missing(tmp_path):
 
 
 def test_sample_file_garbled(tmp_path):
-    delays, readings = staircase([8] * 40)
+    delays, readings = staircase([10] * 48)
     path = tmp_path / tdc_sweep.SAMPLES
     write_samples(path, delays, readings)
     lines = path.read_text().splitlines()
@@ -234,7 +266,7 @@ def test_sample_file_garbled(tmp_path):
 
 
 def test_sample_file_truncated(tmp_path):
-    delays, readings = staircase([8] * 40)
+    delays, readings = staircase([10] * 48)
     path = tmp_path / tdc_sweep.SAMPLES
     write_samples(path, delays, readings)
     text = path.read_text()
@@ -243,7 +275,7 @@ def test_sample_file_truncated(tmp_path):
 
 
 def test_unsettled_output_fails(tmp_path):
-    delays, readings = staircase([8] * 40)
+    delays, readings = staircase([10] * 48)
     path = tmp_path / tdc_sweep.SAMPLES
     write_samples(path, delays, readings)
     lines = path.read_text().splitlines()
@@ -256,7 +288,7 @@ def test_unsettled_output_fails(tmp_path):
 
 
 def test_reading_without_stop_fails(tmp_path):
-    delays, readings = staircase([8] * 40)
+    delays, readings = staircase([10] * 48)
     path = tmp_path / tdc_sweep.SAMPLES
     write_samples(path, delays, readings)
     lines = path.read_text().splitlines()
@@ -266,3 +298,10 @@ def test_reading_without_stop_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(tdc_sweep.SweepError):
         tdc_sweep.load(str(path), VDD)
+
+
+def test_sample_file_decodes_the_correction(tmp_path):
+    delays, readings = staircase([10] * 48)
+    path = tmp_path / tdc_sweep.SAMPLES
+    write_samples(path, delays, readings)
+    assert tdc_sweep.load(str(path), VDD)[1] == readings
