@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-RTL = rtl/cdc_clock_gate.sv rtl/cdc_ctrl.sv rtl/cdc_ctrl_cosim.sv
+RTL = rtl/cdc_clock_gate.sv rtl/cdc_tdc_decode.sv rtl/cdc_ctrl.sv rtl/cdc_ctrl_cosim.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check convert convert-2p2 frontend-ss-cold crossings linearity power refcap sweeps clean

@@ -46,8 +46,6 @@ module cdc_ctrl #(
         UNDER  = 2'd2
     } outcome_t;
 
-    localparam logic [14:0] RING_REST = 15'h5555;
-
     // Synchronise reset release and the reference select
     logic [1:0] reset_sync;
     logic [1:0] reference_sync;
@@ -70,24 +68,17 @@ module cdc_ctrl #(
     end
 
     // Decode the TDC reading
-    logic [14:0] toggled;
-    logic [3:0]  ones;
-    logic [4:0]  position;
     logic [11:0] reading;
     logic        valid;
     logic        ahead;
     logic        fault;
 
-    assign toggled = ring ^ RING_REST;
-
-    always_comb begin
-        ones = '0;
-        for (int index = 0; index < 15; index++)
-            ones = ones + 4'(toggled[index]);
-    end
-
-    assign position = toggled[0] ? 5'(ones) : (ones == 0 ? 5'd0 : 5'd30 - 5'(ones));
-    assign reading  = 12'd30 * (12'(turns) + 12'(corr)) + 12'(position);
+    cdc_tdc_decode decoder (
+        .ring    (ring),
+        .turns   (turns),
+        .corr    (corr),
+        .reading (reading)
+    );
 
     // The early edge led, a stop came and the counter did not wrap
     assign valid = lead & hit & ~ovf;

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/cdc_clock_gate.sv", "rtl/cdc_ctrl.sv", "tests/rtl/tb_cdc_ctrl.sv"]
+SOURCES = ["rtl/cdc_clock_gate.sv", "rtl/cdc_tdc_decode.sv", "rtl/cdc_ctrl.sv", "tests/rtl/tb_cdc_ctrl.sv"]
 
 
 def test_controller_bench(tmp_path):

@@ -72,10 +72,10 @@ module tb_cdc_ctrl;
         end
         position = value % 30;
         whole    = value / 30;
-        // Use the correction bit near the turn boundary
-        if (position < 3 && whole > 0) begin
+        // Count the turn early, as the counter does 22 stage delays into it, and flag it with corr
+        if (position >= 22) begin
             corr  = 1'b1;
-            turns = 7'(whole - 1);
+            turns = 7'(whole + 1);
         end else begin
             corr  = 1'b0;
             turns = 7'(whole);
