@@ -7,17 +7,18 @@
 * the delay grows by one step a reading. A first run lets the ring turn freely to find the LSB, and the sweep then covers 48 LSB in steps
 * of LSB/8 from a stop that comes with the start.
 .param lsb=50p
-.param steps_per_lsb=8 readings=384
+.param steps_per_lsb=8 readings=384 first=0
 .param step={lsb/steps_per_lsb}
 .param period={2n+64*lsb}
 .param active_at=1.1n
 .param stop_at=1.2n
-.param stop_width={period-stop_at-readings*step-0.4n}
+.param stop_width={period-stop_at-(first+readings)*step-0.4n}
 .param free=200n
 .param tfree=20n
 .param tstop={(readings+1)*period}
 .param half={vdd/2}
 .csparam period={period}
+.csparam first={first}
 .csparam step={step}
 .csparam tfree={tfree}
 .csparam active_at={active_at}
@@ -39,7 +40,7 @@ xdelay2 active_2 active_1 vdd 0 sg13g2_buf_1
 xstart start active_2 vdd 0 sg13g2_buf_1
 
 * Signal edge
-vstop stop_source 0 pulse(0 {vdd} {stop_at+free} 20p 20p {stop_width} {period+step})
+vstop stop_source 0 pulse(0 {vdd} {stop_at+free+first*step} 20p 20p {stop_width} {period+step})
 xstop stop stop_source vdd 0 sg13g2_buf_1
 
 * Device under test
@@ -108,7 +109,7 @@ rusage time
 * Read every output just before the next clear
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(ovf) v(corr) v(hit)
 let reading = time/period - 1
-let delay = reading*step
+let delay = (reading + first)*step
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_samples.txt reading delay v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(ovf) v(corr) v(hit)

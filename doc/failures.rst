@@ -152,9 +152,33 @@ Sampling latch lagging the ring
    and the output is taken after the hold loop.
 
 Codes lost next to a turn boundary
-   In each sampling latch the inverted gate rises about 60 ps before the gate falls, so the input and
-   hold switches conduct together and the captured value depends on the data. Codes 1, 29 and 31 are
-   lost, which gives a DNL of 1.00 LSB and 4 steps back at tt and ss_cold. This is still open.
+   In each sampling latch of the first TDC the inverted gate rose about 60 ps before the gate fell,
+   so the input and hold switches conducted together and the captured value depended on the data.
+   Codes 1, 29 and 31 were lost, which gave a DNL of 1.00 LSB and 4 steps back at tt and ss_cold.
+   The latches are now edge-triggered flip-flops clocked by the stop edge, and the counter is
+   clocked from stage 6 through a latch whose level corrects the count.
+
+Stop flag never cleared
+   The sampling clock was stop or hit, so it stayed high and the clear device lost to the
+   flip-flop's driven output, and the ring never ran after the first reading. Clear now also pulls
+   the sampling clock low.
+
+Counter never counted
+   A keeper from the toggle stage's output back to its storage node fought every toggle, and the
+   sampling flip-flop's wide input devices loaded the counter's feedback. Each counter stage now has
+   its own small devices and only a weak PMOS keeper (0.15/2 um).
+
+Flip-flop capture skew
+   The sampling flip-flop captured rising data later than falling data, by about 0 ps at tt, 74 ps
+   at ss_cold and -24 ps at ff_hot in a single flip-flop deck. Adjacent ring stages move in
+   opposite directions, so alternate codes grow and shrink by the skew, which predicts a DNL near
+   0.9 LSB at ss_cold.
+
+TDC sweep too slow for CI
+   The start-to-stop sweep of 384 readings in steps of LSB/8 costs about 230 timepoints a reading
+   even with the ring idle, at about 14 ms a timepoint, and did not finish within 40 minutes at tt
+   or ss_cold. The tdc bench now runs the sweep as eight segments side by side, each a separate
+   ngspice run that finds the same LSB from the free ring first.
 
 Whole converter
 ---------------

@@ -53,23 +53,30 @@ def environment():
     return [Path(os.environ[name]) for name in names]
 
 
-def write_deck(folder, top, overrides, extra=()):
+def write_run(folder, top, overrides, extra=(), edit=None):
     """A runnable deck: signoff's header and netlist, the bench deck, then the overrides and extra cards."""
     header, netlist, _ = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    body = "\n".join(expand(ROOT / top, cells()))
+    if edit:
+        body = edit(body)
+    settings = "\n".join(f".param {name}={value}" for name, value in overrides.items())
+    deck = folder / "run.sp"
+    deck.write_text(f"* {top} in {folder.name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{settings}\n"
+                    + "".join(f"{line}\n" for line in extra) + ".end\n")
+    return deck
+
+
+def write_deck(folder, top, overrides, extra=()):
+    """A whole-converter deck, with the controller image linked beside it."""
     if not CONTROLLER.is_file():
         raise SystemExit(f"{CONTROLLER} is missing: run make first")
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "controller.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(CONTROLLER)
-    body = "\n".join(expand(ROOT / top, cells()))
     # ngspice lowers the case of sim_args, so the controller is linked beside the deck
-    body = COSIM.sub('sim_args=["./controller.vvp"]', body)
-    settings = "\n".join(f".param {name}={value}" for name, value in overrides.items())
-    deck = folder / "run.sp"
-    deck.write_text(f"* {top} in {folder.name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{settings}\n"
-                    + "".join(f"{line}\n" for line in extra) + ".end\n")
-    return deck
+    return write_run(folder, top, overrides, extra, edit=lambda body: COSIM.sub('sim_args=["./controller.vvp"]', body))
 
 
 def start(deck):

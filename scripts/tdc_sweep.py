@@ -139,28 +139,33 @@ def check_wrap(readings):
         raise SweepError(f"readings {min(readings)} to {max(readings)} do not cross the counter wrap at {TURN}")
 
 
+def analyse(delays, readings):
+    """Print and return the sweep's LSB, DNL, steps back and largest error."""
+    print(f"{len(readings)} readings from {min(readings)} to {max(readings)}", flush=True)
+    check_wrap(readings)
+    lsb, dnl = linearity(delays, readings)
+    figures = {"lsb_ps": lsb * 1e12, "dnl_lsb": dnl, "steps_back": steps_back(delays, readings),
+               "max_error_lsb": largest_error(delays, readings, lsb)}
+    print(f"lsb_ps = {figures['lsb_ps']:.3f}")
+    print(f"dnl_lsb = {figures['dnl_lsb']:.3f}")
+    print(f"steps_back = {figures['steps_back']}")
+    print(f"max_error_lsb = {figures['max_error_lsb']}")
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, SAMPLES)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         print(f"reading {path} at {vdd} V", flush=True)
-        delays, readings = load(path, vdd)
-        print(f"{len(readings)} readings from {min(readings)} to {max(readings)}", flush=True)
-        check_wrap(readings)
-        lsb, dnl = linearity(delays, readings)
-        back = steps_back(delays, readings)
-        error = largest_error(delays, readings, lsb)
+        analyse(*load(path, vdd))
     except KeyError:
         print("SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
     except (SweepError, ValueError) as error:
         print(f"tdc sweep: {error}", file=sys.stderr)
         return 1
-    print(f"lsb_ps = {lsb * 1e12:.3f}")
-    print(f"dnl_lsb = {dnl:.3f}")
-    print(f"steps_back = {back}")
-    print(f"max_error_lsb = {error}")
     return 0
 
 
