@@ -26,7 +26,7 @@ def level(value, vdd):
         return 0
     if value > 0.8 * vdd:
         return 1
-    raise SweepError(f"output at {value:.3f} V is not settled to a rail")
+    raise SweepError(f"an output at {value:.3f} V is not settled to a rail")
 
 
 def load(path, vdd):
@@ -56,7 +56,12 @@ def load(path, vdd):
         # skip the state before the first reading
         if values["reading"] < -0.5:
             continue
-        bits = {name: level(values[name], vdd) for name in COLUMNS[2:]}
+        bits = {}
+        for name in COLUMNS[2:]:
+            try:
+                bits[name] = level(values[name], vdd)
+            except SweepError as error:
+                raise SweepError(f"{path} line {number}, delay {values['delay'] * 1e12:.1f} ps, {name}: {error}") from None
         if bits["v(hit)"] != 1 or bits["v(ovf)"] != 0:
             raise SweepError(f"reading {values['reading']:.0f} is not valid (hit {bits['v(hit)']}, ovf {bits['v(ovf)']})")
         q = [bits[f"v(q{i})"] for i in range(STAGES)]
