@@ -43,6 +43,8 @@ def main():
     print(f"cpu_seconds = {sum(analysis_seconds(log) for log in logs):.1f}")
 
     # Join the segments and judge the whole sweep
+    # A sweep that cannot be judged prints no linearity figure, so its rows fail, while the free-ring
+    # figures above still stand.
     delays, readings = [], []
     try:
         for deck in decks:
@@ -51,7 +53,7 @@ def main():
             readings += segment_readings
         analyse(delays, readings)
     except (SweepError, ValueError) as error:
-        raise SystemExit(f"tdc sweep: {error}") from None
+        print(f"tdc sweep: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":
