@@ -30,7 +30,30 @@ xn1 first d vss vss sg13_lv_nmos w=0.15u l=0.13u
 * precharge stage, evaluates while clock is high
 * a small data device keeps the load on first low, a wide clock device discharges second quickly
 xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xn2 second first low2 vss sg13_lv_nmos w=0.4u l=0.13u
+xn2 second first low2 vss sg13_lv_nmos w=0.2u l=0.13u
+xn3 low2 clock vss vss sg13_lv_nmos w=2u l=0.13u
+* output stage
+xp4 out second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn4 out second low3 vss sg13_lv_nmos w=0.6u l=0.13u
+xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends
+
+* Sampling flip-flop core
+* Samples d on the rising clock edge. out is the inverse of the sampled d, driven while clock is high and
+* held on its node while clock is low. The input stage is a clocked inverter cut on both sides, by clock in
+* its pull-up and by open in its pull-down, so that rising and falling data are frozen at the same instant.
+* open is clock inverted, high while the stage is transparent.
+.subckt cdc_tdc_capture d clock open out vdd vss
+* input stage, transparent while clock is low
+xp1 up1 d vdd vdd sg13_lv_pmos w=1.4u l=0.13u
+xp2 first clock up1 vdd sg13_lv_pmos w=1.4u l=0.13u
+xn1 down1 d vss vss sg13_lv_nmos w=1u l=0.13u
+xn6 first open down1 vss sg13_lv_nmos w=1u l=0.13u
+* precharge stage, evaluates while clock is high
+* The stage starts to evaluate before the input stage is cut, so a narrow data device keeps the discharge
+* small while first may still fall.
+xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn2 second first low2 vss sg13_lv_nmos w=0.2u l=0.13u
 xn3 low2 clock vss vss sg13_lv_nmos w=2u l=0.13u
 * output stage
 xp4 out second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -39,17 +62,17 @@ xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends
 
 * Sampling flip-flop, cleared to a ring level of 1
-.subckt cdc_tdc_sample_high d clock clear clearb q vdd vss
-xcore d clock first second out vdd vss cdc_tdc_core
-* clock is low while clear is high, so nothing drives out
+.subckt cdc_tdc_sample_high d clock open clear clearb q vdd vss
+xcore d clock open out vdd vss cdc_tdc_capture
+* clock falls two gate delays after clear rises, and from then on nothing drives out
 xnc out clear vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpq q out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnq q out vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
 * Sampling flip-flop, cleared to a ring level of 0
-.subckt cdc_tdc_sample_low d clock clear clearb q vdd vss
-xcore d clock first second out vdd vss cdc_tdc_core
+.subckt cdc_tdc_sample_low d clock open clear clearb q vdd vss
+xcore d clock open out vdd vss cdc_tdc_capture
 xpc out clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpq q out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnq q out vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -95,8 +118,8 @@ xnclrb clear clearb vss vss sg13_lv_nmos w=0.84u l=0.13u
 
 * Sampling clock
 * sample rises with stop and is held high by hit until clear, so every flip-flop holds its state statically.
-* Clear pulls it low, so that the clear devices never fight a flip-flop's clocked stages. It drives 17
-* flip-flops and the gating latch.
+* Clear pulls it low, so that the clear devices never fight a flip-flop's clocked stages. It drives the stop
+* flag, the gating latch, the ring enable and the capture clock pair.
 xpsa sampleup stopb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xpsb sampleup hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpsc sample clear sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
@@ -105,6 +128,18 @@ xnsb lowsample hitb vss vss sg13_lv_nmos w=2u l=0.13u
 xnsc sample clear vss vss sg13_lv_nmos w=0.6u l=0.13u
 xpsi sampleb sample vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 xnsi sampleb sample vss vss sg13_lv_nmos w=0.42u l=0.13u
+
+* Capture clock pair
+* The sampling line is slow, so the flip-flops get a sharp pair of their own. capture is sample buffered and
+* open is its inverse, delayed by a pass gate as much as capture is by its inverter, so that the pair
+* crosses at one instant.
+xpcs sampleinverse sample vdd vdd sg13_lv_pmos w=4u l=0.13u
+xncs sampleinverse sample vss vss sg13_lv_nmos w=2u l=0.13u
+xpcc capture sampleinverse vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xncc capture sampleinverse vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* pass gate held on
+xnco open vdd sampleinverse vss sg13_lv_nmos w=1u l=0.13u
+xpco open vss sampleinverse vdd sg13_lv_pmos w=1u l=0.13u
 
 * Stop flag
 * Samples clearb at the sampling edge, so a stop seen while clear is high leaves hit low.
@@ -139,21 +174,21 @@ xs13 n12 n13 vdd vss cdc_tdc_stage
 xs14 n13 n14 vdd vss cdc_tdc_stage
 
 * Sampling flip-flops
-xq0 n0 sample clear clearb q0 vdd vss cdc_tdc_sample_high
-xq1 n1 sample clear clearb q1 vdd vss cdc_tdc_sample_low
-xq2 n2 sample clear clearb q2 vdd vss cdc_tdc_sample_high
-xq3 n3 sample clear clearb q3 vdd vss cdc_tdc_sample_low
-xq4 n4 sample clear clearb q4 vdd vss cdc_tdc_sample_high
-xq5 n5 sample clear clearb q5 vdd vss cdc_tdc_sample_low
-xq6 n6 sample clear clearb q6 vdd vss cdc_tdc_sample_high
-xq7 n7 sample clear clearb q7 vdd vss cdc_tdc_sample_low
-xq8 n8 sample clear clearb q8 vdd vss cdc_tdc_sample_high
-xq9 n9 sample clear clearb q9 vdd vss cdc_tdc_sample_low
-xq10 n10 sample clear clearb q10 vdd vss cdc_tdc_sample_high
-xq11 n11 sample clear clearb q11 vdd vss cdc_tdc_sample_low
-xq12 n12 sample clear clearb q12 vdd vss cdc_tdc_sample_high
-xq13 n13 sample clear clearb q13 vdd vss cdc_tdc_sample_low
-xq14 n14 sample clear clearb q14 vdd vss cdc_tdc_sample_high
+xq0 n0 capture open clear clearb q0 vdd vss cdc_tdc_sample_high
+xq1 n1 capture open clear clearb q1 vdd vss cdc_tdc_sample_low
+xq2 n2 capture open clear clearb q2 vdd vss cdc_tdc_sample_high
+xq3 n3 capture open clear clearb q3 vdd vss cdc_tdc_sample_low
+xq4 n4 capture open clear clearb q4 vdd vss cdc_tdc_sample_high
+xq5 n5 capture open clear clearb q5 vdd vss cdc_tdc_sample_low
+xq6 n6 capture open clear clearb q6 vdd vss cdc_tdc_sample_high
+xq7 n7 capture open clear clearb q7 vdd vss cdc_tdc_sample_low
+xq8 n8 capture open clear clearb q8 vdd vss cdc_tdc_sample_high
+xq9 n9 capture open clear clearb q9 vdd vss cdc_tdc_sample_low
+xq10 n10 capture open clear clearb q10 vdd vss cdc_tdc_sample_high
+xq11 n11 capture open clear clearb q11 vdd vss cdc_tdc_sample_low
+xq12 n12 capture open clear clearb q12 vdd vss cdc_tdc_sample_high
+xq13 n13 capture open clear clearb q13 vdd vss cdc_tdc_sample_low
+xq14 n14 capture open clear clearb q14 vdd vss cdc_tdc_sample_high
 
 * Clock-gating latch
 * The counter is clocked from stage 6, which rises 22 stage delays into each turn, far from the turn edge at
@@ -215,6 +250,9 @@ cw_n13 n13 vss 1f
 cw_n14 n14 vss 1f
 * wire estimate, sampling and clear lines across 17 flip-flops
 cw_sample sample vss 5f
+* wire estimate, capture pair across 15 flip-flops
+cw_capture capture vss 4f
+cw_open open vss 4f
 cw_clear clear vss 4f
 cw_clearb clearb vss 3f
 * wire estimate

@@ -47,8 +47,9 @@ def main():
     # figures above still stand.
     delays, readings = [], []
     try:
-        for deck in decks:
-            segment_delays, segment_readings = load(str(deck.parent / SAMPLES), float(vdd))
+        # The read-out at the end of each run repeats the next segment's first reading, so it is left out
+        for deck, (_, size) in zip(decks, segments(READINGS, SEGMENTS)):
+            segment_delays, segment_readings = load(str(deck.parent / SAMPLES), float(vdd), size)
             delays += segment_delays
             readings += segment_readings
         analyse(delays, readings)

@@ -29,8 +29,9 @@ def level(value, vdd):
     raise SweepError(f"an output at {value:.3f} V is not settled to a rail")
 
 
-def load(path, vdd):
-    """Delays and decoded readings from the bench's sample file, in file order."""
+def load(path, vdd, limit=None):
+    """Delays and decoded readings from the bench's sample file, in file order, the first limit of them
+    when limit is given."""
     if not os.path.isfile(path):
         raise SweepError(f"{path} is missing")
     with open(path) as handle:
@@ -56,6 +57,8 @@ def load(path, vdd):
         # skip the state before the first reading
         if values["reading"] < -0.5:
             continue
+        if limit is not None and len(readings) == limit:
+            break
         bits = {}
         for name in COLUMNS[2:]:
             try:
@@ -68,6 +71,8 @@ def load(path, vdd):
         count = sum(bits[f"v(c{i})"] << i for i in range(COUNTER_BITS))
         delays.append(values["delay"])
         readings.append(reading(q, count, bits["v(corr)"]))
+    if limit is not None and len(readings) < limit:
+        raise SweepError(f"{path} holds {len(readings)} readings, {limit} expected")
     return delays, readings
 
 

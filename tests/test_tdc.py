@@ -305,3 +305,13 @@ def test_sample_file_decodes_the_correction(tmp_path):
     path = tmp_path / tdc_sweep.SAMPLES
     write_samples(path, delays, readings)
     assert tdc_sweep.load(str(path), VDD)[1] == readings
+
+
+def test_load_takes_the_first_readings(tmp_path):
+    delays, readings = staircase([10] * 48)
+    path = tmp_path / tdc_sweep.SAMPLES
+    write_samples(path, delays, readings)
+    first_delays, first_readings = tdc_sweep.load(str(path), VDD, 20)
+    assert first_readings == readings[:20] and first_delays == pytest.approx(delays[:20])
+    with pytest.raises(tdc_sweep.SweepError):
+        tdc_sweep.load(str(path), VDD, len(readings) + 1)
