@@ -4,8 +4,13 @@ Recorded runs
 These are runs that CI does not repeat, or whose time matters for planning. Every figure is from
 schematic simulation and names the command that made it.
 
-Conversion CPU time
--------------------
+Conversion with the revised blocks
+----------------------------------
+
+CONVERSION_PLACEHOLDER
+
+Conversion CPU time of the first converter
+------------------------------------------
 
 One 5 pF conversion from a supply ramp, measured by ``signoff run signoff/cdc.toml`` on a clean
 clone of commit f882c7b (the ``convert`` bench prints ``cpu_seconds``). The tt run was let run past
