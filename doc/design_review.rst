@@ -152,13 +152,15 @@ come from a reading of the revised plan.
      - high
      - Edge-triggered sampling flip-flops clocked by the stop, the clock-gating latch that corrects
        the count at the wrap, and a decoder that takes the half-turn with the counter.
-     - ``tdc`` bench at every corner: ``max_error_lsb``; decoder cases typed in from the ring's
-       state, run on the Python and the SystemVerilog decoder.
+     - Decoder cases typed in from the ring's state, run on the Python and the SystemVerilog
+       decoder. The ``tdc`` bench's ``max_error_lsb`` at every corner is pending: a metastable
+       sample stops the sweep.
    * - R15
      - Steps of LSB/2, two points a code and dropped readings let a code 1.9 LSB wide read 0.5 LSB.
      - high
      - Steps of LSB/8, at least 8 points a code, every reading kept, and a largest-error figure.
-     - ``tdc`` bench; the sweep script's tests with staircases of known DNL in both orders.
+     - The sweep script's tests with staircases of known DNL in both orders. The ``tdc`` bench
+       itself gives no DNL figure yet (pending).
    * - R16
      - The Vref follower's error moved 4.2 mV over supply and temperature at tt, with 28 to 30 dB of
        loop gain.
@@ -176,8 +178,8 @@ come from a reading of the revised plan.
      - medium
      - Sampling flip-flops whose outputs move only at the stop and the clear, and a slower ring where
        quantization allows.
-     - ``timepoints_ring_ns`` of the recorded tt conversion (``make convert``); ``power`` row
-       (pending).
+     - ``timepoints_ring_ns`` of the recorded tt conversion (``make convert``), 128 against 550;
+       ``power`` row (pending).
    * - R19
      - A 5 pF conversion took 124 CPU-minutes at tt.
      - high
@@ -189,7 +191,8 @@ come from a reading of the revised plan.
      - ff_hot stopped with 'timestep too small' before reset release, at the rppd thermal nodes.
      - high
      - ``rshunt=1e12`` in the configuration's spice options.
-     - ``function`` row at ff_hot (pending until the linearity bench).
+     - ``function`` row at ff_hot (pending until the linearity bench). No whole conversion at
+       ff_hot has been run with the option yet.
    * - R21
      - The tap filters needed 30 us to settle after power-up, and the benches hid it by releasing
        reset at 30 us.

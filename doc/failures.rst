@@ -169,10 +169,29 @@ Counter never counted
    its own small devices and only a weak PMOS keeper (0.15/2 um).
 
 Flip-flop capture skew
-   The sampling flip-flop captured rising data later than falling data, by about 0 ps at tt, 74 ps
-   at ss_cold and -24 ps at ff_hot in a single flip-flop deck. Adjacent ring stages move in
-   opposite directions, so alternate codes grow and shrink by the skew, which predicts a DNL near
-   0.9 LSB at ss_cold.
+   The sampling flip-flop captured rising data later than falling data. Adjacent ring stages move in
+   opposite directions, so alternate codes grow and shrink by the skew. The ``tdc_flipflop`` deck,
+   which drives the flip-flops from ring stages and clocks them from the TDC's own sampling line,
+   gave +44 and +11 ps at tt, +228 and +161 ps at ss_cold and -37 and -58 ps at ff_hot for the two
+   kinds. One gate drove the sampling line of 17 flip-flops, so it rose over about 200 ps, and each
+   data direction was decided at another point of that edge. The flip-flops now sample on a sharp
+   clock pair of their own, built from one node with a pass gate matching the inverter's delay, and
+   their input stage is a clocked inverter cut on both sides. The skew is now +3 and -1 ps at tt,
+   +21 and +15 ps at ss_cold and -10 and -13 ps at ff_hot, at most 0.34 LSB.
+
+Metastable sample left between the rails
+   In the sign-off run of commit 9b3c5d2 the sweep stopped at tt, with q11 at 0.86 V at the read-out
+   of the reading at 608 ps, and at ss_cold, with q11 at 0.81 V at 1015 ps. An earlier run at tt
+   left q0 at 0.57 V at a turn boundary. The read-out comes about 2.5 ns after the stop edge, and
+   the flip-flop's output node is dynamic and does not regenerate, so a capture that lands on a
+   ring transition can stay between the rails until the clear. The sweep refuses such a reading,
+   so the TDC's linearity rows have no figure at tt and ss_cold. At ff_hot the same run gave a DNL
+   of 0.377 LSB, no step back and a largest error of 1 LSB. This is still open: the flip-flop needs
+   a regenerating output within the TDC's 400-transistor budget.
+
+LSB over 40 ps at ff_hot
+   The flip-flops' input gates on the ring nodes grew from 2.15 to 2.4 um with the capture clock
+   pair, and the LSB at ff_hot grew from 39.2 to 41.55 ps. This is still open.
 
 TDC sweep too slow for CI
    The start-to-stop sweep of 384 readings in steps of LSB/8 costs about 230 timepoints a reading
@@ -182,6 +201,12 @@ TDC sweep too slow for CI
 
 Whole converter
 ---------------
+
+Conversion stopped in discharge
+   The first conversion with the revised blocks stopped at 18.63 us with 'timestep too small', 27 ns
+   after the twelfth measured discharge edge, while both branch loads were charging, after 3670 CPU
+   seconds and 106,025 timepoints. Every earlier step had converted normally. A second run with a
+   10 ns maximum step in place of 20 ns is recorded in ``doc/records.rst``.
 
 Whole-converter run far too slow
    The first conversion at tt ran 15 CPU-minutes without reaching calibration. Each timepoint cost

@@ -7,7 +7,40 @@ schematic simulation and names the command that made it.
 Conversion with the revised blocks
 ----------------------------------
 
-CONVERSION_PLACEHOLDER
+A 5 pF conversion at tt was run with the revised front end, mux, follower, string and TDC (the
+TDC of commit ac23d52, before its sampling flip-flops were given their own clock pair) and the
+controller's sequence of the first converter, which toggles both branches in every period and
+calibrates with 16 readings. The run was ``signoff sim sweeps/cdc_sweeps.toml conversion --corner
+tt`` (``make convert``), with rst_n released 1 us after the 1 us supply ramp. The cost figures come
+from the timepoints that the convert deck writes beside its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First run (20 ns maximum step)
+   * - Result
+     - stopped at 18.63 us with 'timestep too small', in the twelfth discharge step
+   * - CPU seconds to that point
+     - 3670
+   * - Timepoints to that point
+     - 106,025
+   * - Milliseconds a timepoint
+     - 34.6
+   * - Timepoints a period with a branch edge
+     - 424
+   * - Timepoints a period before reset release
+     - 105
+   * - Timepoints a ring nanosecond
+     - 128 (30 ring runs, 304 ns of ring)
+
+RETRY_PLACEHOLDER
+
+Against the first converter (800 timepoints a branch-edge period, 550 a ring nanosecond) the new
+blocks halve the cost of an edge and cut the ring's cost by four, but a timepoint still costs about
+35 ms, and the controller's sequence keeps both branches toggling in each of the conversion's
+periods. The next steps are the controller's new sequence (branches at rest outside calibration
+and discharge, 4 calibration readings) and the budget of 8 CPU-minutes at tt.
 
 Conversion CPU time of the first converter
 ------------------------------------------
@@ -41,9 +74,13 @@ about 10, and calibration most of the rest.
 CI wall time
 ------------
 
-The sign-off run of commit f882c7b on a clean clone took 127 minutes (7635 s, from .ci/run) on 8 cores, set by the conversions and their
-time-out then (95 minutes), and by the pause that let the tt conversion finish. With a 30-minute
-convert time-out, the TDC sweeps (about 25 minutes at ss_cold) set CI's length.
+The CI run (``.ci/run``) of commit 9b3c5d2 on a clean clone took about 36 minutes on 8 cores, of
+which the spec check took 1949 s. The tdc bench sets that time: its eight segments took 11,558,
+12,064 and 10,993 CPU seconds in all at tt, ss_cold and ff_hot, and they share the cores with the
+other benches.
+
+The first converter's sign-off run of commit f882c7b on a clean clone took 127 minutes, set by its
+conversions and their time-out then (95 minutes), and by a pause that let the tt conversion finish.
 
 Follower loop gain
 ------------------

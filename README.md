@@ -37,7 +37,53 @@ controller runs in Icarus through ngspice's `d_cosim`, behind the kit's buffer c
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from `signoff run signoff/cdc.toml` in the CI run (`.ci/run`) of commit
+9b3c5d2 on a clean clone, which took about 36 minutes on 8 cores. Every figure is from schematic
+simulation with estimated wire loads. No block is drawn yet and the behavioural model is not
+built, so no figure comes from an extracted layout or the model. That run ended SIGNOFF FAIL on
+one row, the TDC's LSB at ff_hot, which now stands in `signoff/pending` with its figure. Where two
+values share a cell, they are at 2 pF and 8 pF of load.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| pm_vref (deg) | at least 50 | 64.0 / 71.6 | 63.9 / 71.3 | 63.9 / 71.9 | met |
+| pm_vearly (deg) | at least 50 | 69.9 / 76.1 | 69.8 / 75.6 | 69.9 / 76.3 | met |
+| tdc_dnl (LSB) | at most 0.7 | no figure | no figure | 0.377 | open |
+| tdc_monotonic (steps back) | 0 | no figure | no figure | 0 | open |
+| function, inl, conversion_time, power | see the specification | linearity bench not built | | | open |
+| refcap | at most 1% | refcap bench not built | | | open |
+| resolution, monotonic, model_agreement, logic and flow rows | see the specification | not built | | | open |
+
+At tt and ss_cold the TDC sweep stops at a sampling flip-flop output left between the rails at the
+read-out, so those corners give no DNL figure.
+
+The design's own rows:
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| follower_gm, Vref follower (uS) | at least 100 | 135.1 | 164.7 | 116.3 | met |
+| follower_gain, Vref follower (dB) | at least 50 | 31.0 | 32.6 | 29.7 | open |
+| follower_drift (mV) | at most 0.5 | 0.00 | 1.71 | 2.65 | open |
+| string_code0, Vref/VDD | 0.684 to 0.686 | 0.68492 | 0.68499 | 0.68470 | met |
+| string_code31, Vref/VDD | 0.714 to 0.716 | 0.71492 | 0.71498 | 0.71473 | met |
+| string_noise (uV) | at most 30 | 24.5 | 21.0 | 28.1 | met |
+| string_settle (us) | at most 6.8 | 4.94 | 6.49 | 4.52 | met |
+| string_resistors | at most 80 | 66 | 66 | 66 | met |
+| mux_charge (mV) | at most 0.1 | 0.001 | 0.001 | 0.008 | met |
+| frontend_charge, C_sw (fF) | 150 to 200 | 173.2 | 189.8 | 156.6 | met |
+| frontend_drift (%) | at most 0.2 | 0.000 | 0.073 | 0.078 | met |
+| frontend_capacitor_share (%) | at least 90 | 98.2 | 98.5 | 97.7 | met |
+| frontend_leakage (%) | at most 0.1 | 0.018 | 0.003 | 0.073 | met |
+| frontend_delay at 0.70 VDD (ns) | at most 90 | 41.1 | 80.0 | 26.5 | met |
+| frontend_deadline at the lowest read Vcx (ns) | at most 150 | 58.4 | 134.3 | 35.1 | met |
+| frontend_settled (%) | at least 99.9 | 99.994 | 99.985 | 99.996 | met |
+| frontend_sensitivity (ps/mV) | at least 50 | 190.6 | 625.8 | 86.7 | met |
+| tdc_error (LSB) | at most 1 | no figure | no figure | 1 | open |
+| tdc_range at ss_cold (ns) | at least 180 | | 339 | | met |
+| tdc_lsb at ff_hot (ps) | at most 40 | 56.6 | 88.3 | 41.55 | open |
+
+The planted fault, the follower with its inputs swapped, was caught by the same run's faults
+check.
 
 ## Use
 
@@ -79,10 +125,10 @@ Longer runs are make targets whose results are kept in `doc/records.rst`:
 Everything not met or not built stands in `signoff/pending`, which CI prints. The main ones are
 listed here.
 
-- The TDC's sampling flip-flops capture rising and falling ring nodes at different instants, and a
-  few of them stay unresolved at the read-out, so the TDC's DNL, monotonicity and largest-error
-  rows have no figure yet.
-- The followers reach about 30 to 33 dB of loop gain against a 50 dB budget, and the Vref
+- A few of the TDC's sampling flip-flops stay between the rails at the read-out after a capture on
+  a ring transition, so the TDC's DNL, monotonicity and largest-error rows have no figure at tt and
+  ss_cold. Its LSB at ff_hot is 41.55 ps against 40 ps.
+- The followers reach about 29 to 33 dB of loop gain against a 50 dB budget, and the Vref
   follower's error moves up to 2.7 mV over supply and temperature against 0.5 mV. A
   five-transistor follower cannot reach that gain with this kit's devices (`doc/records.rst`).
 - A 5 pF conversion costs about an hour of CPU at tt, against a budget of 8 minutes. The controller
