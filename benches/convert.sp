@@ -18,7 +18,7 @@
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 + v(xcore.vcx) v(xcore.vref) v(xcore.vearly) v(step) v(tdc_clr) v(xcore.sig) v(xcore.early) v(lead) v(hit)
 
-.tran 10n {tstop} 0 20n
+.tran 10n {tstop} 0 10n
 .control
 run
 rusage time tranpoints

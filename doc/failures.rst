@@ -205,8 +205,9 @@ Whole converter
 Conversion stopped in discharge
    The first conversion with the revised blocks stopped at 18.63 us with 'timestep too small', 27 ns
    after the twelfth measured discharge edge, while both branch loads were charging, after 3670 CPU
-   seconds and 106,025 timepoints. Every earlier step had converted normally. A second run with a
-   10 ns maximum step in place of 20 ns is recorded in ``doc/records.rst``.
+   seconds and 106,025 timepoints. Every earlier step had converted normally. With a 10 ns maximum
+   step in place of 20 ns the same conversion ran to its end (code 12.449), and the convert deck
+   now uses it.
 
 Whole-converter run far too slow
    The first conversion at tt ran 15 CPU-minutes without reaching calibration. Each timepoint cost

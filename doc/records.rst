@@ -18,23 +18,33 @@ from the timepoints that the convert deck writes beside its log.
    :header-rows: 1
 
    * - Figure
-     - First run (20 ns maximum step)
+     - First run, 20 ns maximum step
+     - Second run, 10 ns maximum step
    * - Result
      - stopped at 18.63 us with 'timestep too small', in the twelfth discharge step
-   * - CPU seconds to that point
-     - 3670
-   * - Timepoints to that point
-     - 106,025
+     - count 12, fine 115, code 12.449, done 19.20 us after rst_n release
+   * - CPU seconds
+     - 3670 to that point
+     - 6062
+   * - Timepoints
+     - 106,025 to that point
+     - 122,684
    * - Milliseconds a timepoint
      - 34.6
+     - 49.4
    * - Timepoints a period with a branch edge
      - 424
-   * - Timepoints a period before reset release
+     - 421
+   * - Timepoints a quiet period before reset release
      - 105
+     - 110
    * - Timepoints a ring nanosecond
-     - 128 (30 ring runs, 304 ns of ring)
+     - 128
+     - 86
 
-RETRY_PLACEHOLDER
+The second run shared the cores with a CI run for most of its length, which raised its cost a
+timepoint. The convert deck now uses the 10 ns maximum step. The code of the first converter at
+the same capacitance was 11.84, with a C_sw that was not a capacitance.
 
 Against the first converter (800 timepoints a branch-edge period, 550 a ring nanosecond) the new
 blocks halve the cost of an edge and cut the ring's cost by four, but a timepoint still costs about

@@ -131,8 +131,9 @@ listed here.
 - The followers reach about 29 to 33 dB of loop gain against a 50 dB budget, and the Vref
   follower's error moves up to 2.7 mV over supply and temperature against 0.5 mV. A
   five-transistor follower cannot reach that gain with this kit's devices (`doc/records.rst`).
-- A 5 pF conversion costs about an hour of CPU at tt, against a budget of 8 minutes. The controller
-  still toggles both branches in every period and calibrates with 16 readings.
+- A 5 pF conversion with the revised blocks converted to code 12.449 at tt in 6062 CPU seconds
+  (`make convert`, recorded in `doc/records.rst`), against a budget of 8 CPU-minutes. The
+  controller still toggles both branches in every period and calibrates with 16 readings.
 - The linearity bench, which carries the function, INL, conversion-time and power rows, the
   behavioural model, the production trim, the logic bench, the controller's flow, the drawn front
   end and the datasheet are not built yet.
