@@ -324,3 +324,5 @@ Runs not made yet
 ``make convert-2p2`` (a 2.2 pF conversion at tt, which would show a missing previous reading),
 ``make linearity``, ``make power`` and ``make refcap`` have not been run: each holds one or more
 whole-converter runs of over an hour of CPU. The open and shorted sensor have no make target yet.
+The tdc bench has not been run at the crossings of the ranges, and the TDC's sampling flip-flops
+have been run at the crossings in no deck.
