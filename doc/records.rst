@@ -87,7 +87,8 @@ CI wall time
 The CI run (``.ci/run``) of commit 9b3c5d2 on a clean clone took about 36 minutes on 8 cores, of
 which the spec check took 1949 s. The tdc bench sets that time: its eight segments took 11,558,
 12,064 and 10,993 CPU seconds in all at tt, ss_cold and ff_hot, and they share the cores with the
-other benches.
+other benches. The CI run of commit 0ed3ba2 on a clean clone gave the same figures, ended SIGNOFF
+OPEN and took 2037 s.
 
 The first converter's sign-off run of commit f882c7b on a clean clone took 127 minutes, set by its
 conversions and their time-out then (95 minutes), and by a pause that let the tt conversion finish.

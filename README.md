@@ -41,7 +41,8 @@ The figures below come from `signoff run signoff/cdc.toml` in the CI run (`.ci/r
 9b3c5d2 on a clean clone, which took about 36 minutes on 8 cores. Every figure is from schematic
 simulation with estimated wire loads. No block is drawn yet and the behavioural model is not
 built, so no figure comes from an extracted layout or the model. That run ended SIGNOFF FAIL on
-one row, the TDC's LSB at ff_hot, which now stands in `signoff/pending` with its figure. Where two
+one row, the TDC's LSB at ff_hot, which now stands in `signoff/pending` with its figure. The CI run
+of commit 0ed3ba2, with that row listed, gave the same figures and ended SIGNOFF OPEN in 2037 s. Where two
 values share a cell, they are at 2 pF and 8 pF of load.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
