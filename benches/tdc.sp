@@ -4,8 +4,9 @@
 * Sweep plan
 * Every reading takes one period: clear, start, stop after its delay, and the read-out at the end of the
 * period, just before the next clear. The stop period is longer than the start period by one sweep step, so
-* the delay grows by one step a reading. A first run lets the ring turn freely to find the LSB, and the sweep then covers 48 LSB in steps
-* of LSB/8 from a stop that comes with the start.
+* the delay grows by one step a reading. A first run lets the ring turn freely to find the LSB. The sweep
+* then covers 48 LSB in steps of LSB/8 from a stop that comes with the start. A run may take only the
+* readings from first on, so that parts of the sweep can run side by side.
 .param lsb=50p
 .param steps_per_lsb=8 readings=384 first=0
 .param step={lsb/steps_per_lsb}
