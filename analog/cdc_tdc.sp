@@ -3,18 +3,18 @@
 * Ring stage
 * The b input carries the enable in the first stage only.
 .subckt cdc_tdc_first a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 * minimum width, conducts only while the ring is held at rest
 xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=1.2u l=0.13u
+xna y a mid vss sg13_lv_nmos w=1.4u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=1.4u l=0.13u
 .ends
 
 * Same stage with b tied high
 .subckt cdc_tdc_stage a y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u
-xnb mid vdd vss vss sg13_lv_nmos w=1.2u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=1.4u l=0.13u
+xna y a mid vss sg13_lv_nmos w=1.4u l=0.13u
+xnb mid vdd vss vss sg13_lv_nmos w=1.4u l=0.13u
 .ends
 
 * Edge-triggered flip-flop core
@@ -38,44 +38,36 @@ xn4 out second low3 vss sg13_lv_nmos w=0.6u l=0.13u
 xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends
 
-* Sampling flip-flop core
-* Samples d on the rising clock edge. out is the inverse of the sampled d, driven while clock is high and
-* held on its node while clock is low. The input stage is a clocked inverter cut on both sides, by clock in
-* its pull-up and by open in its pull-down, so that rising and falling data are frozen at the same instant.
-* open is clock inverted, high while the stage is transparent.
-.subckt cdc_tdc_capture d clock open out vdd vss
+* Sampling flip-flop
+* Samples d on the rising clock edge. q gives out the inverse of the sampled d while the clock stays high and
+* rests low while it is low, so q moves only at the stop and at the clear. The input stage is a clocked
+* inverter cut on both sides, by clock in its pull-up and by open in its pull-down, so that rising and falling
+* data are frozen at the same instant. open is clock inverted, high while the stage is transparent.
+* While the clock is high, first and second are a latch: a capture taken on a data transition, which
+* freezes first between the rails, still settles to a rail within a nanosecond.
+.subckt cdc_tdc_sample d clock open q vdd vss
 * input stage, transparent while clock is low
-xp1 up1 d vdd vdd sg13_lv_pmos w=1.4u l=0.13u
-xp2 first clock up1 vdd sg13_lv_pmos w=1.4u l=0.13u
-xn1 down1 d vss vss sg13_lv_nmos w=1u l=0.13u
-xn6 first open down1 vss sg13_lv_nmos w=1u l=0.13u
-* precharge stage, evaluates while clock is high
-* The stage starts to evaluate before the input stage is cut, so a narrow data device keeps the discharge
-* small while first may still fall.
+* The data devices load the ring node, so they are as narrow as the skew allows. The clock devices carry no
+* ring load and are wider, so that first follows d within about one LSB: a slow first left the latch
+* undecided near every code edge, and a step of the sweep could read a code back. The PMOS side is wider
+* because its cut-off comes earlier in the clock edge.
+xp1 up1 d vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+xp2 first clock up1 vdd sg13_lv_pmos w=2.8u l=0.13u
+xn1 down1 d vss vss sg13_lv_nmos w=0.8u l=0.13u
+xn6 first open down1 vss sg13_lv_nmos w=1.2u l=0.13u
+* second, precharged while clock is low and the inverse of first while it is high
 xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xn2 second first low2 vss sg13_lv_nmos w=0.2u l=0.13u
+xn2 second first low2 vss sg13_lv_nmos w=0.5u l=0.13u
 xn3 low2 clock vss vss sg13_lv_nmos w=2u l=0.13u
-* output stage
-xp4 out second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn4 out second low3 vss sg13_lv_nmos w=0.6u l=0.13u
-xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends
-
-* Sampling flip-flop, cleared to a ring level of 1
-.subckt cdc_tdc_sample_high d clock open clear clearb q vdd vss
-xcore d clock open out vdd vss cdc_tdc_capture
-* clock falls two gate delays after clear rises, and from then on nothing drives out
-xnc out clear vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpq q out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xnq q out vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
-
-* Sampling flip-flop, cleared to a ring level of 0
-.subckt cdc_tdc_sample_low d clock open clear clearb q vdd vss
-xcore d clock open out vdd vss cdc_tdc_capture
-xpc out clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpq q out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xnq q out vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp5 second first vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* first, the inverse of second while clock is high
+* The pull-down shares the clock device, so that it is off while the input stage drives first. It is long,
+* so that first from a data level still discharges second before it loses the race.
+xn7 first second low2 vss sg13_lv_nmos w=0.15u l=1u
+xp6 first second vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* output inverter, which drives the controller's input
+xp4 q second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn4 q second vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends
 
 * Counter stage
@@ -119,7 +111,7 @@ xnclrb clear clearb vss vss sg13_lv_nmos w=0.84u l=0.13u
 * Sampling clock
 * sample rises with stop and is held high by hit until clear, so every flip-flop holds its state statically.
 * Clear pulls it low, so that the clear devices never fight a flip-flop's clocked stages. It drives the stop
-* flag, the gating latch, the ring enable and the capture clock pair.
+* flag, the gating latch and the capture clock pair.
 xpsa sampleup stopb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xpsb sampleup hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpsc sample clear sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
@@ -149,11 +141,13 @@ xphq hit hitb vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 xnhq hit hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Ring enable
+* The ring stops on capture, after the flip-flops have sampled it. Stopped on sample, it reset the first
+* stage before a capture that came one LSB after the start, and the first code was half as wide.
 xpe1 enableup1 startb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpe2 enableup2 sample enableup1 vdd sg13_lv_pmos w=2u l=0.13u
+xpe2 enableup2 capture enableup1 vdd sg13_lv_pmos w=2u l=0.13u
 xpe3 enable clear enableup2 vdd sg13_lv_pmos w=2u l=0.13u
 xne1 enable startb vss vss sg13_lv_nmos w=0.6u l=0.13u
-xne2 enable sample vss vss sg13_lv_nmos w=0.6u l=0.13u
+xne2 enable capture vss vss sg13_lv_nmos w=0.6u l=0.13u
 xne3 enable clear vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * Gated ring
@@ -174,21 +168,21 @@ xs13 n12 n13 vdd vss cdc_tdc_stage
 xs14 n13 n14 vdd vss cdc_tdc_stage
 
 * Sampling flip-flops
-xq0 n0 capture open clear clearb q0 vdd vss cdc_tdc_sample_high
-xq1 n1 capture open clear clearb q1 vdd vss cdc_tdc_sample_low
-xq2 n2 capture open clear clearb q2 vdd vss cdc_tdc_sample_high
-xq3 n3 capture open clear clearb q3 vdd vss cdc_tdc_sample_low
-xq4 n4 capture open clear clearb q4 vdd vss cdc_tdc_sample_high
-xq5 n5 capture open clear clearb q5 vdd vss cdc_tdc_sample_low
-xq6 n6 capture open clear clearb q6 vdd vss cdc_tdc_sample_high
-xq7 n7 capture open clear clearb q7 vdd vss cdc_tdc_sample_low
-xq8 n8 capture open clear clearb q8 vdd vss cdc_tdc_sample_high
-xq9 n9 capture open clear clearb q9 vdd vss cdc_tdc_sample_low
-xq10 n10 capture open clear clearb q10 vdd vss cdc_tdc_sample_high
-xq11 n11 capture open clear clearb q11 vdd vss cdc_tdc_sample_low
-xq12 n12 capture open clear clearb q12 vdd vss cdc_tdc_sample_high
-xq13 n13 capture open clear clearb q13 vdd vss cdc_tdc_sample_low
-xq14 n14 capture open clear clearb q14 vdd vss cdc_tdc_sample_high
+xq0 n0 capture open q0 vdd vss cdc_tdc_sample
+xq1 n1 capture open q1 vdd vss cdc_tdc_sample
+xq2 n2 capture open q2 vdd vss cdc_tdc_sample
+xq3 n3 capture open q3 vdd vss cdc_tdc_sample
+xq4 n4 capture open q4 vdd vss cdc_tdc_sample
+xq5 n5 capture open q5 vdd vss cdc_tdc_sample
+xq6 n6 capture open q6 vdd vss cdc_tdc_sample
+xq7 n7 capture open q7 vdd vss cdc_tdc_sample
+xq8 n8 capture open q8 vdd vss cdc_tdc_sample
+xq9 n9 capture open q9 vdd vss cdc_tdc_sample
+xq10 n10 capture open q10 vdd vss cdc_tdc_sample
+xq11 n11 capture open q11 vdd vss cdc_tdc_sample
+xq12 n12 capture open q12 vdd vss cdc_tdc_sample
+xq13 n13 capture open q13 vdd vss cdc_tdc_sample
+xq14 n14 capture open q14 vdd vss cdc_tdc_sample
 
 * Clock-gating latch
 * The counter is clocked from stage 6, which rises 22 stage delays into each turn, far from the turn edge at
@@ -200,11 +194,13 @@ xnl2 latchb sampleb latchdown vss sg13_lv_nmos w=0.3u l=0.13u
 xnl1 latchdown n6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xplq turn latchb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xnlq turn latchb vss vss sg13_lv_nmos w=0.6u l=0.13u
-* clocked feedback, minimum size
-xplk1 keepup turn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xplk2 latchb sampleb keepup vdd sg13_lv_pmos w=0.3u l=0.13u
-xnlk2 latchb sample keepdown vss sg13_lv_nmos w=0.2u l=0.13u
-xnlk1 keepdown turn vss vss sg13_lv_nmos w=0.2u l=0.13u
+* clocked feedback
+* It is off while the latch is transparent, so it fights nothing, and strong enough that a stage-6 edge
+* caught at the sampling edge settles to a rail before the counter can see a partial clock.
+xplk1 keepup turn vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xplk2 latchb sampleb keepup vdd sg13_lv_pmos w=0.8u l=0.13u
+xnlk2 latchb sample keepdown vss sg13_lv_nmos w=0.5u l=0.13u
+xnlk1 keepdown turn vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Correction bit
 * corr = turn and hit, so it moves only after the sampling edge

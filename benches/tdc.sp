@@ -5,12 +5,16 @@
 * Every reading takes one period: clear, start, stop after its delay, and the read-out at the end of the
 * period, just before the next clear. The stop period is longer than the start period by one sweep step, so
 * the delay grows by one step a reading. A first run lets the ring turn freely to find the LSB. The sweep
-* then covers 48 LSB in steps of LSB/8 from a stop that comes with the start. A run may take only the
-* readings from first on, so that parts of the sweep can run side by side.
+* then covers 1.5 turns, 45 LSB, from a stop that comes with the start. Its step is LSB/8.5, finer than
+* LSB/8, because the ring's codes in the sweep came out 1.3% shorter than the free ring's LSB at tt and
+* would have had fewer than 8 points. A run may take only the readings from first on, so that parts of
+* the sweep can run side by side.
 .param lsb=50p
-.param steps_per_lsb=8 readings=384 first=0
+.param steps_per_lsb=8.5 readings=384 first=0
 .param step={lsb/steps_per_lsb}
-.param period={2n+64*lsb}
+* The read-out comes at least 8 ns after the stop, well before the controller's, which reads tens of
+* nanoseconds after it.
+.param period={10n+64*lsb}
 .param active_at=1.1n
 .param stop_at=1.2n
 .param stop_width={period-stop_at-(first+readings)*step-0.4n}

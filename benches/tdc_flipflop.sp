@@ -2,9 +2,9 @@
 .include ../analog/cdc_tdc.sp
 
 * Sweep plan
-* Four flip-flops, one of each kind for rising and for falling data, share one sampling clock. Every period
-* clears them, moves each data edge by one step against the clock edge and reads the outputs while the clock
-* is still high. A first period finds the delays of the drivers, a coarse pass of 20 ps steps finds each
+* Two sampling flip-flops, one for rising and one for falling data, share one sampling clock with the
+* TDC's other thirteen. Every period clears them, moves each data edge by one step against the clock edge and
+* reads the outputs while the clock is still high. A first period finds the delays of the drivers, a coarse pass of 20 ps steps finds each
 * capture instant and a fine pass sweeps 1 ps steps around it. The capture instant is the latest data
 * crossing, against the clock crossing, that is still captured, and skew is the rising instant less the
 * falling one.
@@ -14,15 +14,15 @@
 .param read_at={clock_at+1.15n}
 .param step=20p
 .param count=1
-.param start_high_rise=0
-.param start_high_fall=0
-.param start_low_rise=0
-.param start_low_fall=0
+.param start_rise=0
+.param start_fall=0
 .param data_width=1.6n
 .param half={vdd/2}
 .csparam period={period}
 .csparam read_at={read_at}
 .csparam half={half}
+.csparam fifth={vdd/5}
+.csparam four_fifths={4*vdd/5}
 .csparam step={step}
 .csparam count={count}
 .csparam tstop={count*period}
@@ -64,93 +64,70 @@ cw_open open 0 4f
 
 * Data edges
 * Each data node is a ring stage output driven by a ring stage and loaded by the next one.
-vhr source_hr 0 pulse(0 {vdd} {clock_at+start_high_rise} 20p 20p {data_width} {period+step})
-vhf source_hf 0 pulse({vdd} 0 {clock_at+start_high_fall} 20p 20p {data_width} {period+step})
-vlr source_lr 0 pulse(0 {vdd} {clock_at+start_low_rise} 20p 20p {data_width} {period+step})
-vlf source_lf 0 pulse({vdd} 0 {clock_at+start_low_fall} 20p 20p {data_width} {period+step})
-xbhr buffered_hr source_hr vdd 0 sg13g2_buf_1
-xbhf buffered_hf source_hf vdd 0 sg13g2_buf_1
-xblr buffered_lr source_lr vdd 0 sg13g2_buf_1
-xblf buffered_lf source_lf vdd 0 sg13g2_buf_1
-xahr buffered_hr before_hr vdd 0 cdc_tdc_stage
-xahf buffered_hf before_hf vdd 0 cdc_tdc_stage
-xalr buffered_lr before_lr vdd 0 cdc_tdc_stage
-xalf buffered_lf before_lf vdd 0 cdc_tdc_stage
-xdhr before_hr d_hr vdd 0 cdc_tdc_stage
-xdhf before_hf d_hf vdd 0 cdc_tdc_stage
-xdlr before_lr d_lr vdd 0 cdc_tdc_stage
-xdlf before_lf d_lf vdd 0 cdc_tdc_stage
-xnhr d_hr after_hr vdd 0 cdc_tdc_stage
-xnhf d_hf after_hf vdd 0 cdc_tdc_stage
-xnlr d_lr after_lr vdd 0 cdc_tdc_stage
-xnlf d_lf after_lf vdd 0 cdc_tdc_stage
+vrise source_rise 0 pulse(0 {vdd} {clock_at+start_rise} 20p 20p {data_width} {period+step})
+vfall source_fall 0 pulse({vdd} 0 {clock_at+start_fall} 20p 20p {data_width} {period+step})
+xbrise buffered_rise source_rise vdd 0 sg13g2_buf_1
+xbfall buffered_fall source_fall vdd 0 sg13g2_buf_1
+xarise buffered_rise before_rise vdd 0 cdc_tdc_stage
+xafall buffered_fall before_fall vdd 0 cdc_tdc_stage
+xdrise before_rise d_rise vdd 0 cdc_tdc_stage
+xdfall before_fall d_fall vdd 0 cdc_tdc_stage
+xnrise d_rise after_rise vdd 0 cdc_tdc_stage
+xnfall d_fall after_fall vdd 0 cdc_tdc_stage
 * wire estimate, as on the ring
-cw_hr d_hr 0 1f
-cw_hf d_hf 0 1f
-cw_lr d_lr 0 1f
-cw_lf d_lf 0 1f
-cw_before_hr before_hr 0 1f
-cw_before_hf before_hf 0 1f
-cw_before_lr before_lr 0 1f
-cw_before_lf before_lf 0 1f
+cw_rise d_rise 0 1f
+cw_fall d_fall 0 1f
+cw_before_rise before_rise 0 1f
+cw_before_fall before_fall 0 1f
 
 * Flip-flops under test
-xhr d_hr capture open clear clearb q_hr vdd 0 cdc_tdc_sample_high
-xhf d_hf capture open clear clearb q_hf vdd 0 cdc_tdc_sample_high
-xlr d_lr capture open clear clearb q_lr vdd 0 cdc_tdc_sample_low
-xlf d_lf capture open clear clearb q_lf vdd 0 cdc_tdc_sample_low
+xrise d_rise capture open q_rise vdd 0 cdc_tdc_sample
+xfall d_fall capture open q_fall vdd 0 cdc_tdc_sample
 
 * Clock loads
-* the other eleven samplers, and the stop flag, gating latch and ring enable on the sampling line
-xload1 vdd capture open clear clearb load1 vdd 0 cdc_tdc_sample_high
-xload2 0 capture open clear clearb load2 vdd 0 cdc_tdc_sample_low
-xload3 vdd capture open clear clearb load3 vdd 0 cdc_tdc_sample_high
-xload4 0 capture open clear clearb load4 vdd 0 cdc_tdc_sample_low
-xload5 vdd capture open clear clearb load5 vdd 0 cdc_tdc_sample_high
-xload6 0 capture open clear clearb load6 vdd 0 cdc_tdc_sample_low
-xload7 vdd capture open clear clearb load7 vdd 0 cdc_tdc_sample_high
-xload8 0 capture open clear clearb load8 vdd 0 cdc_tdc_sample_low
-xload9 vdd capture open clear clearb load9 vdd 0 cdc_tdc_sample_high
-xload10 0 capture open clear clearb load10 vdd 0 cdc_tdc_sample_low
-xload11 vdd capture open clear clearb load11 vdd 0 cdc_tdc_sample_high
+* the other thirteen samplers and the ring enable on the capture pair, and the stop flag and gating latch
+* on the sampling line
+xload1 vdd capture open load1 vdd 0 cdc_tdc_sample
+xload2 0 capture open load2 vdd 0 cdc_tdc_sample
+xload3 vdd capture open load3 vdd 0 cdc_tdc_sample
+xload4 0 capture open load4 vdd 0 cdc_tdc_sample
+xload5 vdd capture open load5 vdd 0 cdc_tdc_sample
+xload6 0 capture open load6 vdd 0 cdc_tdc_sample
+xload7 vdd capture open load7 vdd 0 cdc_tdc_sample
+xload8 0 capture open load8 vdd 0 cdc_tdc_sample
+xload9 vdd capture open load9 vdd 0 cdc_tdc_sample
+xload10 0 capture open load10 vdd 0 cdc_tdc_sample
+xload11 vdd capture open load11 vdd 0 cdc_tdc_sample
+xload12 0 capture open load12 vdd 0 cdc_tdc_sample
+xload13 vdd capture open load13 vdd 0 cdc_tdc_sample
 xhit clearb sample hitfirst hitsecond hitb vdd 0 cdc_tdc_core
 xlatchp latchb sample latchup vdd sg13_lv_pmos w=0.5u l=0.13u
 xlatchk latchb sample keepdown 0 sg13_lv_nmos w=0.2u l=0.13u
-xenablep vdd sample vdd vdd sg13_lv_pmos w=2u l=0.13u
-xenablen 0 sample 0 0 sg13_lv_nmos w=0.6u l=0.13u
+xenablep vdd capture vdd vdd sg13_lv_pmos w=2u l=0.13u
+xenablen 0 capture 0 0 sg13_lv_nmos w=0.6u l=0.13u
 
 * Controller inputs
 * the input capacitance of a kit buffer
-cload_hr q_hr 0 2.5f
-cload_hf q_hf 0 2.5f
-cload_lr q_lr 0 2.5f
-cload_lf q_lf 0 2.5f
+cload_rise q_rise 0 2.5f
+cload_fall q_fall 0 2.5f
 
-.save v(capture) v(d_hr) v(d_hf) v(d_lr) v(d_lf) v(q_hr) v(q_hf) v(q_lr) v(q_lf)
+.save v(capture) v(d_rise) v(d_fall) v(q_rise) v(q_fall)
 
 .control
 * Find the driver delays
 tran 100p $&tstop
 meas tran clock_first when v(capture)=$&half rise=1
-meas tran high_rise_first when v(d_hr)=$&half rise=1
-meas tran high_fall_first when v(d_hf)=$&half fall=1
-meas tran low_rise_first when v(d_lr)=$&half rise=1
-meas tran low_fall_first when v(d_lf)=$&half fall=1
-let high_rise_start = clock_first - high_rise_first - 250p
-let high_fall_start = clock_first - high_fall_first - 250p
-let low_rise_start = clock_first - low_rise_first - 250p
-let low_fall_start = clock_first - low_fall_first - 250p
+meas tran rise_first when v(d_rise)=$&half rise=1
+meas tran fall_first when v(d_fall)=$&half fall=1
+let rise_start = clock_first - rise_first - 250p
+let fall_start = clock_first - fall_first - 250p
 * Vectors stay with their plot, so values carried between runs are variables.
-set high_rise_start = "$&high_rise_start"
-set high_fall_start = "$&high_fall_start"
-set low_rise_start = "$&low_rise_start"
-set low_fall_start = "$&low_fall_start"
+set rise_start = "$&rise_start"
+set fall_start = "$&fall_start"
 foreach pass 0 1
   * Sweep the data edges
-  alterparam start_high_rise=$high_rise_start
-  alterparam start_high_fall=$high_fall_start
-  alterparam start_low_rise=$low_rise_start
-  alterparam start_low_fall=$low_fall_start
+  alterparam start_rise=$rise_start
+  alterparam start_fall=$fall_start
   if $pass = 0
     alterparam step=20p
     alterparam count=20
@@ -161,56 +138,50 @@ foreach pass 0 1
   reset
   tran 100p $&tstop
   meas tran clock_first when v(capture)=$&half rise=1
-  meas tran high_rise_first when v(d_hr)=$&half rise=1
-  meas tran high_fall_first when v(d_hf)=$&half fall=1
-  meas tran low_rise_first when v(d_lr)=$&half rise=1
-  meas tran low_fall_first when v(d_lf)=$&half fall=1
-  * Count the captured periods
-  let high_rise_count = 0
-  let high_fall_count = 0
-  let low_rise_count = 0
-  let low_fall_count = 0
+  meas tran rise_first when v(d_rise)=$&half rise=1
+  meas tran fall_first when v(d_fall)=$&half fall=1
+  * Count the captured periods, and the outputs found between a fifth and four fifths of the supply. q is the
+  * inverse of the captured level.
+  let rise_count = 0
+  let fall_count = 0
+  let between = 0
   let k = 0
   while k < count
     let t = k*period + read_at
-    meas tran high_rise_q find v(q_hr) at=$&t
-    meas tran high_fall_q find v(q_hf) at=$&t
-    meas tran low_rise_q find v(q_lr) at=$&t
-    meas tran low_fall_q find v(q_lf) at=$&t
-    if high_rise_q > half
-      let high_rise_count = high_rise_count + 1
+    meas tran rise_q find v(q_rise) at=$&t
+    meas tran fall_q find v(q_fall) at=$&t
+    if rise_q < half
+      let rise_count = rise_count + 1
     end
-    if high_fall_q < half
-      let high_fall_count = high_fall_count + 1
+    if fall_q > half
+      let fall_count = fall_count + 1
     end
-    if low_rise_q > half
-      let low_rise_count = low_rise_count + 1
+    if rise_q > fifth
+      if rise_q < four_fifths
+        let between = between + 1
+      end
     end
-    if low_fall_q < half
-      let low_fall_count = low_fall_count + 1
+    if fall_q > fifth
+      if fall_q < four_fifths
+        let between = between + 1
+      end
     end
     let k = k + 1
   end
-  echo "pass $pass counts $&high_rise_count $&high_fall_count $&low_rise_count $&low_fall_count of $&count"
+  echo "pass $pass counts $&rise_count $&fall_count of $&count, $&between between the rails"
   * Place each capture instant between the last captured and the first missed period
-  let high_rise_at = high_rise_first - clock_first + (high_rise_count - 0.5)*step
-  let high_fall_at = high_fall_first - clock_first + (high_fall_count - 0.5)*step
-  let low_rise_at = low_rise_first - clock_first + (low_rise_count - 0.5)*step
-  let low_fall_at = low_fall_first - clock_first + (low_fall_count - 0.5)*step
+  let rise_at = rise_first - clock_first + (rise_count - 0.5)*step
+  let fall_at = fall_first - clock_first + (fall_count - 0.5)*step
   * Centre the fine pass on the coarse instants
-  let high_rise_start = $high_rise_start + (high_rise_count - 0.5)*step - 20p
-  let high_fall_start = $high_fall_start + (high_fall_count - 0.5)*step - 20p
-  let low_rise_start = $low_rise_start + (low_rise_count - 0.5)*step - 20p
-  let low_fall_start = $low_fall_start + (low_fall_count - 0.5)*step - 20p
-  set high_rise_start = "$&high_rise_start"
-  set high_fall_start = "$&high_fall_start"
-  set low_rise_start = "$&low_rise_start"
-  set low_fall_start = "$&low_fall_start"
+  let rise_start = $rise_start + (rise_count - 0.5)*step - 20p
+  let fall_start = $fall_start + (fall_count - 0.5)*step - 20p
+  set rise_start = "$&rise_start"
+  set fall_start = "$&fall_start"
 end
 
 * Check that every sweep crossed its capture instant
 let missed = 0
-foreach name high_rise_count high_fall_count low_rise_count low_fall_count
+foreach name rise_count fall_count
   if $name < 1
     let missed = 1
   end
@@ -224,18 +195,13 @@ if missed > 0
 end
 
 * Print the capture instants and the skew
-let high_rise_ps = 1e12*high_rise_at
-let high_fall_ps = 1e12*high_fall_at
-let low_rise_ps = 1e12*low_rise_at
-let low_fall_ps = 1e12*low_fall_at
-let skew_high_ps = high_rise_ps - high_fall_ps
-let skew_low_ps = low_rise_ps - low_fall_ps
-echo "capture_high_rise_ps = $&high_rise_ps"
-echo "capture_high_fall_ps = $&high_fall_ps"
-echo "capture_low_rise_ps = $&low_rise_ps"
-echo "capture_low_fall_ps = $&low_fall_ps"
-echo "skew_high_ps = $&skew_high_ps"
-echo "skew_low_ps = $&skew_low_ps"
+let rise_ps = 1e12*rise_at
+let fall_ps = 1e12*fall_at
+let skew_ps = rise_ps - fall_ps
+echo "capture_rise_ps = $&rise_ps"
+echo "capture_fall_ps = $&fall_ps"
+echo "skew_ps = $&skew_ps"
+echo "between_rails = $&between"
 rusage time
 .endc
 .end

@@ -153,14 +153,16 @@ come from a reading of the revised plan.
      - Edge-triggered sampling flip-flops clocked by the stop, the clock-gating latch that corrects
        the count at the wrap, and a decoder that takes the half-turn with the counter.
      - Decoder cases typed in from the ring's state, run on the Python and the SystemVerilog
-       decoder. The ``tdc`` bench's ``max_error_lsb`` at every corner is pending: a metastable
-       sample stops the sweep.
+       decoder. ``tdc`` bench ``max_error_lsb``: 1 LSB at tt and ss_cold; no figure at ff_hot,
+       where one reading came with the overflow set (pending). No reading a turn high at tt or
+       ss_cold.
    * - R15
      - Steps of LSB/2, two points a code and dropped readings let a code 1.9 LSB wide read 0.5 LSB.
      - high
      - Steps of LSB/8, at least 8 points a code, every reading kept, and a largest-error figure.
-     - The sweep script's tests with staircases of known DNL in both orders. The ``tdc`` bench
-       itself gives no DNL figure yet (pending).
+     - The sweep script's tests with staircases of known DNL in both orders. ``tdc`` bench at LSB/8.5
+       over 1.5 turns: DNL 0.059 LSB at tt and 0.298 at ss_cold, with 1 and 2 steps back (pending);
+       no figure at ff_hot (pending).
    * - R16
      - The Vref follower's error moved 4.2 mV over supply and temperature at tt, with 28 to 30 dB of
        loop gain.
@@ -179,7 +181,8 @@ come from a reading of the revised plan.
      - Sampling flip-flops whose outputs move only at the stop and the clear, and a slower ring where
        quantization allows.
      - ``timepoints_ring_ns`` of the recorded tt conversion (``make convert``), 128 against 550;
-       ``power`` row (pending).
+       the sampling flip-flops' outputs now rest low from the clear to the stop; ``power`` row
+       (pending).
    * - R19
      - A 5 pF conversion took 124 CPU-minutes at tt.
      - high

@@ -182,16 +182,59 @@ Flip-flop capture skew
 Metastable sample left between the rails
    In the sign-off run of commit 9b3c5d2 the sweep stopped at tt, with q11 at 0.86 V at the read-out
    of the reading at 608 ps, and at ss_cold, with q11 at 0.81 V at 1015 ps. An earlier run at tt
-   left q0 at 0.57 V at a turn boundary. The read-out comes about 2.5 ns after the stop edge, and
-   the flip-flop's output node is dynamic and does not regenerate, so a capture that lands on a
-   ring transition can stay between the rails until the clear. The sweep refuses such a reading,
-   so the TDC's linearity rows have no figure at tt and ss_cold. At ff_hot the same run gave a DNL
-   of 0.377 LSB, no step back and a largest error of 1 LSB. This is still open: the flip-flop needs
-   a regenerating output within the TDC's 400-transistor budget.
+   left q0 at 0.57 V at a turn boundary. The read-out came about 2.5 ns after the stop edge, and
+   the flip-flop's output node was dynamic and did not regenerate, so a capture that landed on a
+   ring transition could stay between the rails until the clear. Weak keepers from a static output
+   back to the precharged node did not help: the frozen input node discharges the precharged node
+   slowly, and the output still sat at mid-rail for nanoseconds. While the clock is high the input
+   node and the precharged node are now a latch, with a pull-up and a clocked pull-down on each,
+   which in scratch runs of an earlier sizing settled a capture 1e-15 s from the capture instant
+   within about 0.8 ns at tt. To stay
+   within 400 transistors the output buffer went, so q is the inverse of the sampled stage level
+   and rests low while the clock is low, and both decoders take the inverse. The tdc bench now reads
+   out at least 8 ns after the stop.
+
+Latch flip-flop capture skew
+   With the latch, rising data were captured 61 ps later than falling data at tt: the latch
+   decides the input node near mid-rail, where the dynamic stage had decided it near the data
+   device's threshold, and the input stage's PMOS cut-off comes early in the clock edge. A wider
+   input-stage PMOS than NMOS, a wider latch data device and a long input-node pull-down brought it
+   to -0.9 ps at tt. With the faster input stage of the next entry the skew is +1.1 ps at tt,
+   +12.8 ps at ss_cold and -6.9 ps at ff_hot (``tdc_flipflop`` deck), at most 0.18 LSB.
+
+First code half as wide
+   With the latch flip-flops, the tdc bench at tt gave code 1 four points where the others had
+   eight. The ring enable was cut by the sampling line, which rises two gate delays before the
+   capture pair, and a stop one LSB after the start reset the first stage before the flip-flops
+   sampled it. The ring enable is now cut by the capture clock, after the sampling.
+
+Steps back near code edges
+   The tdc bench at tt and ss_cold then gave 2 steps back each: one flip-flop read a stage that had
+   switched 110 ps before the capture edge as not yet switched, between two readings that read it
+   right. Its input node fell over about 100 ps through a stacked 0.8 um pull-down, so the latch
+   took its decision from a node still between the rails, and the outcome changed with the history
+   of the run and with the time step (a rerun with a 5 ps maximum step read it right). The input
+   stage's clock devices are now wider than its data devices (2.8 and 1.2 um against 1.8 and
+   0.8 um), so the input node follows the data faster without more load on the ring, and the
+   latch's data device is 0.5 um. The readings at the two places that stepped back before read
+   right in a four-reading rerun, but the whole sweep still gave 1 step back at tt (at 6 ps, next
+   to the first code) and 2 at ss_cold (at 937 and 2812 ps). This is still open.
+
+Counter jump at ff_hot
+   In the same run at ff_hot one reading at position 11 came with a count of 14 where 0 was due
+   (c1, c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB. The gating latch passes stage 6's
+   fall at position 7 to the counter clock about four stage delays later at ff_hot, so a sampling
+   edge near position 11 could close the latch while its output moved, and its minimum-size clocked
+   keeper could leave the counter clock between the rails; a rerun of that reading from another
+   starting reading did not repeat the jump, so this is the likely cause, not a confirmed one. The
+   keeper is now 0.8/0.5 um. The next run at ff_hot still gave one reading, at 917 ps (position 23
+   to 24, just after the counter's clock edge at 22), with the sticky overflow set and a count of
+   18, so the sweep has no figure there. This is still open.
 
 LSB over 40 ps at ff_hot
    The flip-flops' input gates on the ring nodes grew from 2.15 to 2.4 um with the capture clock
-   pair, and the LSB at ff_hot grew from 39.2 to 41.55 ps. This is still open.
+   pair, and the LSB at ff_hot grew from 39.2 to 41.55 ps. The ring stages are now 1.4 um wide
+   where they were 1.2 um, so they drive the fixed flip-flop and wire load faster.
 
 TDC sweep too slow for CI
    The start-to-stop sweep of 384 readings in steps of LSB/8 costs about 230 timepoints a reading

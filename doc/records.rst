@@ -136,6 +136,154 @@ reaches 50 dB in a five-transistor follower. The drift is mostly the supply's sh
 pairs reached 42 to 46 dB and a drift within 0.5 mV in a trial deck outside the project, but such a
 follower has seven transistors.
 
+TDC sampling flip-flop
+----------------------
+
+The sampling flip-flop of commit 34b4fb7 held its output on a dynamic node, and a capture that froze
+its input stage between the rails left that output between the rails at the read-out. These are the
+flip-flops tried since, each in the ``tdc_flipflop`` deck (``signoff sim sweeps/cdc_sweeps.toml
+tdc_flipflop --corner C``), which gives the capture skew, rising data less falling data, and the
+number of fine-pass outputs still between 20% and 80% of the supply 1.15 ns after the clock. The
+resolution times come from scratch runs, not kept in the repository, that bisected the data edge
+of a copy of that deck to within 1e-17 s of the capture instant and timed the output's last
+crossing of VDD/2 for data edges 1e-15, 1e-13 and 1e-11 s away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flip-flop
+     - Skew at tt (ps)
+     - Between the rails at tt
+     - Resolution 1e-15 s from the capture instant, tt
+   * - Static output inverter, weak keepers from its output back to the precharged node
+     - +10.9
+     - 1
+     - over 4.3 ns (the run's end); 1.4 ns at 1e-12 s
+   * - Latch of the input node and the precharged node, no pull-up on the precharged node
+     - not run
+     - not run
+     - 3.9 ns; 0.26 ns at 1e-12 s
+   * - Full latch of the input node and the precharged node, 14 transistors
+     - not run
+     - not run
+     - 0.62 ns
+   * - The same with the output buffer left out (q inverted), 13 transistors, data device 0.2 um
+     - +61.0
+     - 0
+     - 0.53 ns (ss_cold: 1.4 ns, and 2.8 ns on the other side)
+   * - Data device 0.5 um
+     - +54.0
+     - 0
+     -
+   * - Data device 0.5 um, input-node pull-down 0.15/1 um
+     - +44.9
+     - 0
+     -
+   * - Data device 1 um, input-node pull-down 0.15/1 um
+     - +42.8
+     - 0
+     -
+   * - The same with a weak 0.15/0.5 um pull-up on the precharged node
+     - +41.8
+     - 0
+     -
+   * - Input stage NMOS and data device 0.7 um, input-node pull-down 0.15/1 um
+     - +11.1
+     - 0
+     -
+   * - Input stage PMOS 1.8 um and NMOS 0.8 um, data device 0.8 um, input-node pull-down 0.15/1 um
+       (the first tdc bench runs below)
+     - -0.9 (ss_cold +6.6, ff_hot -7.9)
+     - 0 (ss_cold 2)
+     - 0.82 ns (ss_cold 1.45 ns, and 3.0 ns on the other side)
+   * - The kept one with the input-node pull-up 0.5 um and pull-down 0.15/0.5 um
+     - +8.1 (ss_cold +17.0)
+     - 0 (ss_cold 0)
+     - ss_cold 1.7 ns
+   * - The kept one with feedback devices 0.6, 0.2/0.5 and 0.5 um and data device 1.2 um
+     - +15.1 (ss_cold +28.1)
+     - 0 (ss_cold 2)
+     - ss_cold 1.5 ns
+   * - Clock devices of the input stage 2.4 um (PMOS) and 1.2 um (NMOS), data device 0.5 um
+     - +12.1
+     - 0
+     -
+   * - Clock devices 3.2 and 1.2 um
+     - -7.9
+     - 0
+     -
+   * - Clock devices 3.2 and 1.0 um
+     - -22.2
+     - 0
+     -
+   * - Clock devices 2.8 and 1.2 um (kept)
+     - +1.1 (ss_cold +12.8, ff_hot -6.9)
+     - 0 (ss_cold 1)
+     - not run
+
+tdc bench runs
+--------------
+
+Each run is ``signoff sim signoff/cdc.toml tdc --corner C`` (schematic), eight segments side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TDC
+     - Corner
+     - DNL (LSB)
+     - Steps back
+     - Largest error (LSB)
+     - CPU s
+   * - Latch flip-flops of the first kept sizing, ring enable cut by the sampling line, step LSB/8
+     - tt
+     - no figure: 7.89 points a code, code 1 four points wide
+     -
+     -
+     - 3627
+   * - The same with the ring enable cut by the capture clock and a step of LSB/8.5
+     - tt
+     - 0.183
+     - 2
+     - 1
+     - 3924
+   * -
+     - ss_cold
+     - 0.183
+     - 2
+     - 1
+     - 5836
+   * -
+     - ff_hot
+     - 0.425
+     - 1
+     - 420 (a count of 14 at position 11)
+     - 4927
+   * - Clock devices of the input stage 2.8 and 1.2 um, data device 0.5 um, gating-latch keeper
+       0.8/0.5 um (kept)
+     - tt
+     - 0.059
+     - 1 (at 6 ps)
+     - 1
+     - 10096
+   * -
+     - ss_cold
+     - 0.298
+     - 2 (at 937 and 2812 ps)
+     - 1
+     - 10591
+   * -
+     - ff_hot
+     - no figure: overflow set at 917 ps, count 18
+     -
+     -
+     - 9741
+
+The last three runs went side by side with each other and with a whole conversion, and their CPU
+seconds grew with that load: the same tt sweep of the first latch flip-flops took 3924 CPU seconds
+with little else running. The free ring's LSB in the kept runs was 53.33 ps at tt, 83.0 ps at ss_cold and 39.17 ps at
+ff_hot, and the range 318.7 ns at ss_cold.
+
 Crossings of the ranges
 -----------------------
 

@@ -18,7 +18,7 @@ module cdc_ctrl #(
     input  logic        ovf,
     input  logic        corr,
     input  logic [6:0]  turns,
-    input  logic [14:0] ring,
+    input  logic [14:0] tdc_q,
 
     output logic        step,
     output logic        tdc_clr,
@@ -74,7 +74,7 @@ module cdc_ctrl #(
     logic        fault;
 
     cdc_tdc_decode decoder (
-        .ring    (ring),
+        .q       (tdc_q),
         .turns   (turns),
         .corr    (corr),
         .reading (reading)

@@ -16,7 +16,7 @@ module cdc_ctrl_cosim (
         .ovf     (inputs[23]),
         .corr    (inputs[22]),
         .turns   (inputs[21:15]),
-        .ring    (inputs[14:0]),
+        .tdc_q   (inputs[14:0]),
         .step    (outputs[22]),
         .tdc_clr (outputs[21]),
         .s_sense (outputs[20]),

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module cdc_tdc_decode (
-    input  logic [14:0] ring,
+    input  logic [14:0] q,
     input  logic [6:0]  turns,
     input  logic        corr,
     output logic [11:0] reading
@@ -16,8 +16,9 @@ module cdc_tdc_decode (
     logic [4:0]  position;
     logic [6:0]  whole_turns;
 
-    // Find the stages that left their rest level
-    assign flipped = ring ^ RING_REST;
+    // Find the stages that left their rest level. Each sampling flip-flop gives out the inverse of its
+    // stage's level.
+    assign flipped = ~q ^ RING_REST;
 
     always_comb begin
         ones = '0;

@@ -8,11 +8,16 @@ COUNTER_BITS = 7
 REST = tuple(1 - i % 2 for i in range(STAGES))
 
 
+def outputs(levels):
+    """TDC outputs q0..q14 for sampled stage levels: each sampling flip-flop gives out the inverse."""
+    return [1 - level for level in levels]
+
+
 def flipped(q):
-    """Stages whose sampled level differs from the rest level, from q0..q14."""
+    """Stages whose sampled level differs from the rest level, from the TDC outputs q0..q14."""
     if len(q) != STAGES or any(bit not in (0, 1) for bit in q):
         raise ValueError(f"expected {STAGES} bits, got {q!r}")
-    return [bit ^ rest for bit, rest in zip(q, REST)]
+    return [(1 - bit) ^ rest for bit, rest in zip(q, REST)]
 
 
 def second_half(q):
@@ -21,7 +26,7 @@ def second_half(q):
 
 
 def fine(q):
-    """Stage delays since the last turn edge, 0 to 29, from the sampled ring q0..q14.
+    """Stage delays since the last turn edge, 0 to 29, from the TDC outputs q0..q14.
 
     The half turn is taken from the last stage, whose rising edge ends a turn, so that it agrees with the
     counter. Counting flipped stages rather than locating one edge keeps a single bubble to one LSB."""
@@ -30,7 +35,7 @@ def fine(q):
 
 
 def reading(q, c, corr):
-    """Reading in LSB from the sampled ring, the 7-bit turn count c6..c0 and the correction bit.
+    """Reading in LSB from the TDC outputs q0..q14, the 7-bit turn count c6..c0 and the correction bit.
 
     The counter advances 22 stage delays into each turn. corr is the latched counter clock, high once that
     edge has passed, so in the second half of a turn it means that the count already includes the current

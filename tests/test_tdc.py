@@ -19,7 +19,7 @@ STEP = 5e-12
 
 
 def ring_state(position):
-    """Sampled ring q0..q14 a given number of stage delays into a turn."""
+    """TDC outputs q0..q14 a given number of stage delays into a turn."""
     flipped = [0] * tdc_decode.STAGES
     if position <= tdc_decode.STAGES:
         for i in range(position):
@@ -27,7 +27,7 @@ def ring_state(position):
     else:
         for i in range(position - tdc_decode.STAGES, tdc_decode.STAGES):
             flipped[i] = 1
-    return [bit ^ rest for bit, rest in zip(flipped, tdc_decode.REST)]
+    return tdc_decode.outputs(bit ^ rest for bit, rest in zip(flipped, tdc_decode.REST))
 
 
 def outputs(value):
@@ -41,8 +41,9 @@ def load_cases():
     with open(CASES) as handle:
         rows = list(csv.reader(line for line in handle if not line.startswith("#")))
     header, body = rows[0], rows[1:]
-    assert header == ["q", "c", "corr", "reading"]
-    return [([int(bit) for bit in q], int(c), int(corr), int(value)) for q, c, corr, value in body]
+    assert header == ["levels", "c", "corr", "reading"]
+    return [(tdc_decode.outputs(int(bit) for bit in levels), int(c), int(corr), int(value))
+            for levels, c, corr, value in body]
 
 
 def write_samples(path, delays, readings, vdd=VDD):
@@ -69,7 +70,7 @@ def staircase(widths, step=STEP):
 # Decode
 
 def test_rest_pattern_reads_zero():
-    assert tdc_decode.reading(list(tdc_decode.REST), 0, 0) == 0
+    assert tdc_decode.reading(tdc_decode.outputs(tdc_decode.REST), 0, 0) == 0
 
 
 @pytest.mark.parametrize("position", range(tdc_decode.TURN))
@@ -90,9 +91,9 @@ def test_decode_rejects_bad_input():
     with pytest.raises(ValueError):
         tdc_decode.fine([1, 0, 1])
     with pytest.raises(ValueError):
-        tdc_decode.reading(list(tdc_decode.REST), 128, 0)
+        tdc_decode.reading(tdc_decode.outputs(tdc_decode.REST), 128, 0)
     with pytest.raises(ValueError):
-        tdc_decode.reading(list(tdc_decode.REST), 0, 2)
+        tdc_decode.reading(tdc_decode.outputs(tdc_decode.REST), 0, 2)
 
 
 def test_hand_cases():

@@ -17,7 +17,7 @@ module tb_cdc_ctrl;
     logic        ovf = 1'b0;
     logic        corr = 1'b0;
     logic [6:0]  turns = '0;
-    logic [14:0] ring = 15'h5555;
+    logic [14:0] tdc_q = '0;
 
     logic        step;
     logic        tdc_clr;
@@ -83,7 +83,8 @@ module tb_cdc_ctrl;
         toggled = '0;
         for (int index = 0; index < 15; index++)
             toggled[index] = position <= 15 ? index < position : index >= position - 15;
-        ring = toggled ^ 15'h5555;
+        // the sampling flip-flops give out the inverse of the stage levels, which rest at 15'h5555
+        tdc_q = ~(toggled ^ 15'h5555);
     endtask
 
     // Answer each measured edge, as the chains and TDC would
@@ -117,7 +118,7 @@ module tb_cdc_ctrl;
         ovf   = 1'b0;
         corr  = 1'b0;
         turns = '0;
-        ring  = 15'h5555;
+        tdc_q = '0;
     end
 
     task automatic check(input string name, input bit condition);

@@ -3,12 +3,12 @@
 
 module tb_cdc_tdc_decode;
 
-    logic [14:0] ring;
+    logic [14:0] q;
     logic [6:0]  turns;
     logic        corr;
     logic [11:0] reading;
 
-    cdc_tdc_decode dut (.ring(ring), .turns(turns), .corr(corr), .reading(reading));
+    cdc_tdc_decode dut (.q(q), .turns(turns), .corr(corr), .reading(reading));
 
     int    handle;
     int    passed;
@@ -31,7 +31,7 @@ module tb_cdc_tdc_decode;
 
         // Apply every case row, skipping comments and the header
         while ($fgets(line, handle)) begin
-            if (line.len() < 2 || line[0] == "#" || line[0] == "q")
+            if (line.len() < 2 || line[0] == "#" || line[0] == "l")
                 continue;
             fields = $sscanf(line, "%b,%d,%d,%d", written, count, correction, expected);
             if (fields != 4) begin
@@ -40,9 +40,9 @@ module tb_cdc_tdc_decode;
                 continue;
             end
 
-            // Reverse the bits, since the file lists q0 first
+            // The file lists stage levels, n0 first, and the TDC gives out their inverse
             for (int index = 0; index < 15; index++)
-                ring[index] = written[14 - index];
+                q[index] = !written[14 - index];
             turns = 7'(count);
             corr  = correction[0];
             #1;
@@ -50,7 +50,7 @@ module tb_cdc_tdc_decode;
             if (reading === 12'(expected))
                 passed++;
             else begin
-                $display("FAIL ring %b turns %0d corr %0d read %0d expected %0d", written, count, correction, reading, expected);
+                $display("FAIL levels %b turns %0d corr %0d read %0d expected %0d", written, count, correction, reading, expected);
                 failed++;
             end
         end

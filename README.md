@@ -33,7 +33,12 @@ controller runs in Icarus through ngspice's `d_cosim`, behind the kit's buffer c
 | `cdc_follower` | five-transistor OTA in unity gain, NMOS pair in weak inversion |
 | `cdc_mux` | transmission gates for the sensor, the 4 pF reference capacitor and Vref, and a series charge switch |
 | `cdc_frontend` | per branch one loaded inverter with a 168 fF cap_cmim load, a VDD-powered level shifter, a completion switch, and the NAND SR-latch delay comparator |
-| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter corrected by a clock-gating latch, sticky overflow |
+| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter corrected by a clock-gating latch, sticky overflow, 377 transistors |
+
+The TDC's outputs q0 to q14 are the inverse of the ring levels that its flip-flops sample. They rest
+low from the clear until the stop edge and move only at these two edges, so the controller's inputs
+stay quiet while the ring runs. `rtl/cdc_tdc_decode.sv` and `scripts/tdc_decode.py` turn them, the turn count c0 to
+c6 and the correction bit corr into a reading in LSB, and you should read them through one of these.
 
 ## Results
 
