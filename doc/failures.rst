@@ -245,6 +245,12 @@ TDC sweep too slow for CI
 Whole converter
 ---------------
 
+Conversion stopped in calibration with the latch flip-flops
+   A 5 pF conversion at tt with the TDC of commit e464edf (``make convert``, 10 ns maximum step)
+   stopped with 'timestep too small' at 8.229 us, at the rising edge of a branch step in
+   calibration, after 3126 CPU seconds. The same deck converted with the TDC of commit ac23d52.
+   The cause is not found yet. This is still open.
+
 Conversion stopped in discharge
    The first conversion with the revised blocks stopped at 18.63 us with 'timestep too small', 27 ns
    after the twelfth measured discharge edge, while both branch loads were charging, after 3670 CPU

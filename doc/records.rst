@@ -52,6 +52,12 @@ blocks halve the cost of an edge and cut the ring's cost by four, but a timepoin
 periods. The next steps are the controller's new sequence (branches at rest outside calibration
 and discharge, 4 calibration readings) and the budget of 8 CPU-minutes at tt.
 
+A third run, with the TDC of commit e464edf (latch flip-flops whose outputs give out the inverse of
+the sampled level, and the decoders that take it), was made the same way with the 10 ns maximum
+step, beside the tdc bench runs and the CI run. It stopped with 'timestep too small' at 8.229 us,
+at the rising edge of a branch step in calibration, after 3126 CPU seconds and 16,719 written
+timepoints. The cause is not found yet, so with this TDC no whole conversion has finished.
+
 Conversion CPU time of the first converter
 ------------------------------------------
 
@@ -89,6 +95,11 @@ which the spec check took 1949 s. The tdc bench sets that time: its eight segmen
 12,064 and 10,993 CPU seconds in all at tt, ss_cold and ff_hot, and they share the cores with the
 other benches. The CI run of commit 0ed3ba2 on a clean clone gave the same figures, ended SIGNOFF
 OPEN and took 2037 s.
+
+The CI run of commit e464edf on a clean clone, with the latch flip-flops in the TDC, took 1704 s
+(28.4 minutes) on 8 cores and ended SIGNOFF OPEN; the spec check took 1669 s. Its tdc bench took
+10,187, 10,654 and 9,606 CPU seconds at tt, ss_cold and ff_hot, with a whole conversion and a
+single-reading rerun running beside it. Its figures are those of the tdc bench runs above.
 
 The first converter's sign-off run of commit f882c7b on a clean clone took 127 minutes, set by its
 conversions and their time-out then (95 minutes), and by a pause that let the tt conversion finish.

@@ -37,31 +37,31 @@ controller runs in Icarus through ngspice's `d_cosim`, behind the kit's buffer c
 
 The TDC's outputs q0 to q14 are the inverse of the ring levels that its flip-flops sample. They rest
 low from the clear until the stop edge and move only at these two edges, so the controller's inputs
-stay quiet while the ring runs. `rtl/cdc_tdc_decode.sv` and `scripts/tdc_decode.py` turn them, the turn count c0 to
-c6 and the correction bit corr into a reading in LSB, and you should read them through one of these.
+stay quiet while the ring runs. `rtl/cdc_tdc_decode.sv` and `scripts/tdc_decode.py` turn them, the
+turn count c0 to c6 and the correction bit corr into a reading in LSB, and you should read them
+through one of these.
 
 ## Results
 
 The figures below come from `signoff run signoff/cdc.toml` in the CI run (`.ci/run`) of commit
-9b3c5d2 on a clean clone, which took about 36 minutes on 8 cores. Every figure is from schematic
-simulation with estimated wire loads. No block is drawn yet and the behavioural model is not
-built, so no figure comes from an extracted layout or the model. That run ended SIGNOFF FAIL on
-one row, the TDC's LSB at ff_hot, which now stands in `signoff/pending` with its figure. The CI run
-of commit 0ed3ba2, with that row listed, gave the same figures and ended SIGNOFF OPEN in 2037 s. Where two
-values share a cell, they are at 2 pF and 8 pF of load.
+e464edf on a clean clone, which took 28 minutes on 8 cores and ended SIGNOFF OPEN. Every figure is
+from schematic simulation with estimated wire loads. No block is drawn yet and the behavioural
+model is not built, so no figure comes from an extracted layout or the model. Where two values
+share a cell, they are at 2 pF and 8 pF of load.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | pm_vref (deg) | at least 50 | 64.0 / 71.6 | 63.9 / 71.3 | 63.9 / 71.9 | met |
 | pm_vearly (deg) | at least 50 | 69.9 / 76.1 | 69.8 / 75.6 | 69.9 / 76.3 | met |
-| tdc_dnl (LSB) | at most 0.7 | no figure | no figure | 0.377 | open |
-| tdc_monotonic (steps back) | 0 | no figure | no figure | 0 | open |
+| tdc_dnl (LSB) | at most 0.7 | 0.059 | 0.298 | no figure | open |
+| tdc_monotonic (steps back) | 0 | 1 | 2 | no figure | open |
 | function, inl, conversion_time, power | see the specification | linearity bench not built | | | open |
 | refcap | at most 1% | refcap bench not built | | | open |
 | resolution, monotonic, model_agreement, logic and flow rows | see the specification | not built | | | open |
 
-At tt and ss_cold the TDC sweep stops at a sampling flip-flop output left between the rails at the
-read-out, so those corners give no DNL figure.
+At ff_hot one reading of the TDC sweep came with the sticky overflow set and a count of 18 where 0
+was due, so that corner gives no linearity figure. At tt and ss_cold a sampling flip-flop read a
+stage differently from the readings on either side, once at tt and twice at ss_cold.
 
 The design's own rows:
 
@@ -84,9 +84,9 @@ The design's own rows:
 | frontend_deadline at the lowest read Vcx (ns) | at most 150 | 58.4 | 134.3 | 35.1 | met |
 | frontend_settled (%) | at least 99.9 | 99.994 | 99.985 | 99.996 | met |
 | frontend_sensitivity (ps/mV) | at least 50 | 190.6 | 625.8 | 86.7 | met |
-| tdc_error (LSB) | at most 1 | no figure | no figure | 1 | open |
-| tdc_range at ss_cold (ns) | at least 180 | | 339 | | met |
-| tdc_lsb at ff_hot (ps) | at most 40 | 56.6 | 88.3 | 41.55 | open |
+| tdc_error (LSB) | at most 1 | 1 | 1 | no figure | open |
+| tdc_range at ss_cold (ns) | at least 180 | | 318.7 | | met |
+| tdc_lsb at ff_hot (ps) | at most 40 | 53.33 | 83.0 | 39.17 | met |
 
 The planted fault, the follower with its inputs swapped, was caught by the same run's faults
 check.
@@ -131,14 +131,17 @@ Longer runs are make targets whose results are kept in `doc/records.rst`:
 Everything not met or not built stands in `signoff/pending`, which CI prints. The main ones are
 listed here.
 
-- A few of the TDC's sampling flip-flops stay between the rails at the read-out after a capture on
-  a ring transition, so the TDC's DNL, monotonicity and largest-error rows have no figure at tt and
-  ss_cold. Its LSB at ff_hot is 41.55 ps against 40 ps.
+- The TDC steps back once at tt and twice at ss_cold, where a sampling flip-flop decides a
+  stage that switched near its capture edge differently from the readings beside it. At ff_hot one
+  reading came with the overflow set, likely from a counter clock left between the rails when the
+  gating latch closed, so the TDC's DNL, monotonicity and largest-error rows have no figure there.
 - The followers reach about 29 to 33 dB of loop gain against a 50 dB budget, and the Vref
   follower's error moves up to 2.7 mV over supply and temperature against 0.5 mV. A
   five-transistor follower cannot reach that gain with this kit's devices (`doc/records.rst`).
 - A 5 pF conversion with the revised blocks converted to code 12.449 at tt in 6062 CPU seconds
-  (`make convert`, recorded in `doc/records.rst`), against a budget of 8 CPU-minutes. The
+  (`make convert`, recorded in `doc/records.rst`), against a budget of 8 CPU-minutes, with an
+  earlier TDC. With the TDC's latch flip-flops the same run stopped with 'timestep too small' at
+  8.229 us in calibration, so no whole conversion has finished with the current TDC. The
   controller still toggles both branches in every period and calibrates with 16 readings.
 - The linearity bench, which carries the function, INL, conversion-time and power rows, the
   behavioural model, the production trim, the logic bench, the controller's flow, the drawn front
