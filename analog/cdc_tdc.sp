@@ -1,7 +1,8 @@
 * Gated-ring time-to-digital converter
 
 * Ring stage
-* The b input carries the enable in the first stage only.
+* The b input carries the enable in the first stage only. The stages are 1.4 um wide so that they drive
+* the next stage, a flip-flop input and the wire within the 40 ps LSB at ff_hot.
 .subckt cdc_tdc_first a b y vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 * minimum width, conducts only while the ring is held at rest
@@ -43,8 +44,8 @@ xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
 * rests low while it is low, so q moves only at the stop and at the clear. The input stage is a clocked
 * inverter cut on both sides, by clock in its pull-up and by open in its pull-down, so that rising and falling
 * data are frozen at the same instant. open is clock inverted, high while the stage is transparent.
-* While the clock is high, first and second are a latch: a capture taken on a data transition, which
-* freezes first between the rails, still settles to a rail within a nanosecond.
+* While the clock is high, first and second are a latch, so that a capture taken on a data transition,
+* which freezes first between the rails, settles to a rail instead of staying between them.
 .subckt cdc_tdc_sample d clock open q vdd vss
 * input stage, transparent while clock is low
 * The data devices load the ring node, so they are as narrow as the skew allows. The clock devices carry no
@@ -110,8 +111,8 @@ xnclrb clear clearb vss vss sg13_lv_nmos w=0.84u l=0.13u
 
 * Sampling clock
 * sample rises with stop and is held high by hit until clear, so every flip-flop holds its state statically.
-* Clear pulls it low, so that the clear devices never fight a flip-flop's clocked stages. It drives the stop
-* flag, the gating latch and the capture clock pair.
+* Clear pulls it low, so that the stop flag's clear device never fights its clocked stages. It drives the
+* stop flag, the gating latch and the capture clock pair.
 xpsa sampleup stopb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xpsb sampleup hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpsc sample clear sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
