@@ -473,6 +473,50 @@ drift, and every row of the frontend and mux benches, is met at every crossing.
      - 25.05
      - 5.66
 
+The tdc bench with the TDC of commit e464edf was run at four of the crossings, two at a time, by
+``signoff sim sweeps/crossings.toml tdc --corner C`` (schematic). It was not run at tt_lv_hot,
+tt_hv_cold, ss_cold_bcs and ff_hot_wcs. The last two differ from ss_cold and ff_hot only in the
+resistor and capacitor corners, and the TDC holds no resistor or capacitor of the kit.
+
+.. list-table:: TDC
+   :header-rows: 1
+
+   * - Corner
+     - Free-ring LSB (ps)
+     - Range (ns)
+     - DNL (LSB)
+     - Steps back
+     - Largest error (LSB)
+     - CPU s
+   * - ss_hv_cold
+     - 49.59
+     - 190.4
+     - 0.184
+     - 1
+     - 1
+     - 6909
+   * - ff_lv_hot
+     - 55.07
+     - 211.5
+     - 0.298
+     - 2
+     - 1
+     - 6455
+   * - tt_lv_cold
+     - 67.68
+     - 259.9
+     - 0.29
+     - 1
+     - 1
+     - 7043
+   * - tt_hv_hot
+     - 46.06
+     - 176.9
+     - 0.298
+     - 1
+     - 1
+     - 6651
+
 With Vcx held at VDD, the off PMOS devices on vcx leak 2.7% of a step's charge per step at ff_hot
 (3.0% at ff_lv_hot, 0.6% at tt and 85 C). The leakage row holds Vcx at 0.70 VDD, where it is
 0.073%, but the first discharge steps start near VDD. That stays open until a conversion at ff_hot
@@ -484,5 +528,5 @@ Runs not made yet
 ``make convert-2p2`` (a 2.2 pF conversion at tt, which would show a missing previous reading),
 ``make linearity``, ``make power`` and ``make refcap`` have not been run: each holds one or more
 whole-converter runs of over an hour of CPU. The open and shorted sensor have no make target yet.
-The tdc bench has not been run at the crossings of the ranges, and the TDC's sampling flip-flops
-have been run at the crossings in no deck.
+The tdc bench has not been run at tt_lv_hot, tt_hv_cold, ss_cold_bcs and ff_hot_wcs, and the
+``tdc_flipflop`` deck at no crossing.
