@@ -2,12 +2,12 @@
 .include ../analog/cdc_tdc.sp
 
 * Sweep plan
-* Two sampling flip-flops, one for rising and one for falling data, share one sampling clock with the
-* TDC's other thirteen. Every period clears them, moves each data edge by one step against the clock edge and
-* reads the outputs while the clock is still high. A first period finds the delays of the drivers, a coarse pass of 20 ps steps finds each
-* capture instant and a fine pass sweeps 1 ps steps around it. The capture instant is the latest data
-* crossing, against the clock crossing, that is still captured, and skew is the rising instant less the
-* falling one.
+* Two sampling flip-flops, one for rising and one for falling data, share one sampling clock with the TDC's
+* other thirteen. Every period clears them, moves each data edge by one step against the clock edge and
+* reads the outputs while the clock is still high. A first period finds the delays of the drivers, a coarse
+* pass of 20 ps steps finds each capture instant and a fine pass sweeps 1 ps steps around it. The capture
+* instant is the latest data crossing, against the clock crossing, that is still captured, and skew is the
+* rising instant less the falling one.
 .param period=3n
 .param clock_at=1.2n
 .param clock_width=1.2n

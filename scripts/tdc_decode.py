@@ -17,7 +17,7 @@ def flipped(q):
     """Stages whose sampled level differs from the rest level, from the TDC outputs q0..q14."""
     if len(q) != STAGES or any(bit not in (0, 1) for bit in q):
         raise ValueError(f"expected {STAGES} bits, got {q!r}")
-    return [(1 - bit) ^ rest for bit, rest in zip(q, REST)]
+    return [level ^ rest for level, rest in zip(outputs(q), REST)]
 
 
 def second_half(q):
