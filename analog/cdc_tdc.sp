@@ -9,6 +9,10 @@ xpa y a vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xna y a mid vss sg13_lv_nmos w=1.4u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=1.4u l=0.13u
+* holds the inner node at VDD while the ring rests
+* Left floating, it sat 0.84 V after a long rest and 0.66 V after a reading at ss_cold, and the first
+* reading after a rest started the ring 4.5 ps later. Minimum size, it is off while the ring runs.
+xpm mid b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends
 
 * Same stage with b tied high
@@ -113,9 +117,12 @@ xnclrb clear clearb vss vss sg13_lv_nmos w=0.84u l=0.13u
 * sample rises with stop and is held high by hit until clear, so every flip-flop holds its state statically.
 * Clear pulls it low, so that the stop flag's clear device never fights its clocked stages. It drives the
 * stop flag, the gating latch and the capture clock pair.
-xpsa sampleup stopb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xpsb sampleup hitb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpsc sample clear sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* The stop device sits next to the output and the clear device next to the supply, which holds the node
+* between them at VDD from the clear on. With the stop device at the supply, that node's level depended
+* on how long the TDC had rested, and the first reading after a long rest sampled 12 ps later at ss_cold.
+xpsc sampleup clear vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsa sample stopb sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsb sample hitb sampleup vdd sg13_lv_pmos w=1u l=0.13u
 xnsa sample stopb lowsample vss sg13_lv_nmos w=2u l=0.13u
 xnsb lowsample hitb vss vss sg13_lv_nmos w=2u l=0.13u
 xnsc sample clear vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -144,9 +151,12 @@ xnhq hit hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 * Ring enable
 * The ring stops on capture, after the flip-flops have sampled it. Stopped on sample, it reset the first
 * stage before a capture that came one LSB after the start, and the first code was half as wide.
-xpe1 enableup1 startb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The start device sits next to the output, so that clear and capture, low before every start, hold the
+* inner nodes at VDD. With the start device at the supply, the first reading after a long rest started
+* the ring 31 ps late at ss_cold, and each bench segment's first reading stepped back.
+xpe3 enableup1 clear vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpe2 enableup2 capture enableup1 vdd sg13_lv_pmos w=2u l=0.13u
-xpe3 enable clear enableup2 vdd sg13_lv_pmos w=2u l=0.13u
+xpe1 enable startb enableup2 vdd sg13_lv_pmos w=2u l=0.13u
 xne1 enable startb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xne2 enable capture vss vss sg13_lv_nmos w=0.6u l=0.13u
 xne3 enable clear vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -186,22 +196,47 @@ xq13 n13 capture open q13 vdd vss cdc_tdc_sample
 xq14 n14 capture open q14 vdd vss cdc_tdc_sample
 
 * Clock-gating latch
-* The counter is clocked from stage 6, which rises 22 stage delays into each turn, far from the turn edge at
-* stage 14 that the decoder sees. The latch passes stage 6 until the sampling edge and then holds it, so its
-* level tells whether the count already includes the current turn.
-xpl1 latchup n6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpl2 latchb sample latchup vdd sg13_lv_pmos w=0.5u l=0.13u
-xnl2 latchb sampleb latchdown vss sg13_lv_nmos w=0.3u l=0.13u
-xnl1 latchdown n6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* The counter is clocked from stage 6's rising edge, 22 stage delays into each turn, far from the turn edge
+* at stage 14 that the decoder sees. tap is stage 5 inverted, so it rises with stage 6 and keeps the
+* latch's load off the ring: a 0.6/0.3 um inverter loads stage 5 as the old latch input loaded stage 6. The
+* latch passes tap until the sampling edge and then holds it, so its level tells whether the count already
+* includes the current turn.
+xptap tap n5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xntap tap n5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* clocked inverter
+* Wide, so that latchb follows tap within a stage delay. Minimum-size, it lagged tap by 90 ps at ff_hot:
+* the sampling edge found it between the rails long after stage 6 had risen, and the counter saw a
+* partial clock.
+xpl1 latchup tap vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpl2 latchb sample latchup vdd sg13_lv_pmos w=1.2u l=0.13u
+xnl2 latchb sampleb latchdown vss sg13_lv_nmos w=0.6u l=0.13u
+xnl1 latchdown tap vss vss sg13_lv_nmos w=0.6u l=0.13u
+* turn drives the keeper and the counter clock's Schmitt trigger
 xplq turn latchb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xnlq turn latchb vss vss sg13_lv_nmos w=0.6u l=0.13u
 * clocked feedback
-* It is off while the latch is transparent, so it fights nothing, and strong enough that a stage-6 edge
-* caught at the sampling edge settles to a rail before the counter can see a partial clock.
-xplk1 keepup turn vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xplk2 latchb sampleb keepup vdd sg13_lv_pmos w=0.8u l=0.13u
-xnlk2 latchb sample keepdown vss sg13_lv_nmos w=0.5u l=0.13u
-xnlk1 keepdown turn vss vss sg13_lv_nmos w=0.5u l=0.13u
+* It is off while the latch is transparent, so it fights nothing, and as wide as the input side, so that a
+* tap edge caught at the sampling edge settles to a rail within a few stage delays.
+xplk1 keepup turn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xplk2 latchb sampleb keepup vdd sg13_lv_pmos w=1.2u l=0.13u
+xnlk2 latchb sample keepdown vss sg13_lv_nmos w=0.6u l=0.13u
+xnlk1 keepdown turn vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* Counter clock
+* A tap edge caught at the sampling edge leaves turn with a dip or a bump of up to about half the supply
+* before the latch settles back, and the counter's first stage counted such a dip at ff_hot. A Schmitt
+* trigger, switching near 0.46 and 0.96 V at ff_hot and 0.23 and 0.89 V at ss_cold, passes every whole
+* edge of turn and none of those. Its feedback devices are as wide as its stacks, for a hysteresis of
+* about 40% of the supply.
+xpsh1 shup turn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpsh2 shout turn shup vdd sg13_lv_pmos w=1u l=0.13u
+xpsh3 shup shout vss vdd sg13_lv_pmos w=1u l=0.13u
+xnsh1 shout turn shdown vss sg13_lv_nmos w=0.5u l=0.13u
+xnsh2 shdown turn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnsh3 shdown shout vdd vss sg13_lv_nmos w=1u l=0.13u
+* count follows turn and drives the counter's first stage
+xpct count shout vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xnct count shout vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * Correction bit
 * corr = turn and hit, so it moves only after the sampling edge
@@ -211,7 +246,7 @@ xnr1 corr latchb vss vss sg13_lv_nmos w=0.42u l=0.13u
 xnr2 corr hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Turn counter
-xc0 turn clear c0 carry0 vdd vss cdc_tdc_toggle
+xc0 count clear c0 carry0 vdd vss cdc_tdc_toggle
 xc1 carry0 clear c1 carry1 vdd vss cdc_tdc_toggle
 xc2 carry1 clear c2 carry2 vdd vss cdc_tdc_toggle
 xc3 carry2 clear c3 carry3 vdd vss cdc_tdc_toggle
@@ -254,6 +289,7 @@ cw_clear clear vss 4f
 cw_clearb clearb vss 3f
 * wire estimate
 cw_enable enable vss 2f
-cw_turn turn vss 2f
+cw_turn turn vss 1f
+cw_count count vss 2f
 cw_hit hit vss 2f
 .ends

@@ -9,18 +9,23 @@
 * LSB/8, because the ring's codes in the sweep came out 1.3% shorter than the free ring's LSB at tt and
 * would have had fewer than 8 points. A run may take only the readings from first on, so that parts of
 * the sweep can run side by side.
+* Each run starts with one reading one step before its first, which is not kept, so that every kept
+* reading follows a reading 10 ns earlier, as in one unbroken sweep. The flip-flops' inner nodes float
+* while the ring rests and drift for microseconds, and a reading straight after the operating point came
+* 7 ps later at stage 10 than the next at ss_cold, which made each run's first reading step back against
+* the previous run's last.
 .param lsb=50p
 .param steps_per_lsb=8.5 readings=384 first=0
 .param step={lsb/steps_per_lsb}
 * The read-out comes at least 8 ns after the stop, well before the controller's, which reads tens of
 * nanoseconds after it.
 .param period={10n+64*lsb}
-.param active_at=1.1n
-.param stop_at=1.2n
+.param active_at=2n
+.param stop_at=2.1n
 .param stop_width={period-stop_at-(first+readings)*step-0.4n}
 .param free=200n
 .param tfree=20n
-.param tstop={(readings+1)*period}
+.param tstop={(readings+2)*period}
 .param half={vdd/2}
 .csparam period={period}
 .csparam first={first}
@@ -36,16 +41,20 @@ vsupply vdd 0 {vdd}
 vtdc vdd_tdc 0 {vdd}
 
 * Controller clear and early edge
-* One source gives both, so that the bench spends no time on edges of its own. Clear rises as the active
-* phase ends and falls three buffer delays before the early edge.
-vactive active 0 pulse(0 {vdd} {active_at} 20p 20p {period-1n+free} {period+free})
-xclear clr active vdd 0 sg13g2_inv_1
+* The controller releases the clear at the clock edge that raises the branch step, and the early edge comes
+* a discharge later, so the clear falls 0.9 ns before the early edge here. Released three buffer delays
+* before it, the clear was still falling as the ring started, and the first reading of each run, after the
+* operating point, started the ring 13 ps later than the others at ss_cold. Clear rises as the active phase
+* ends and stays high for 1 ns.
+vactive active 0 pulse(0 {vdd} {active_at} 20p 20p {period-1.9n+free} {period+free})
+vclear clear_source 0 pulse({vdd} 0 {active_at-0.9n} 20p 20p {period-1n+free} {period+free})
+xclear clr clear_source vdd 0 sg13g2_buf_1
 xdelay1 active_1 active vdd 0 sg13g2_buf_1
 xdelay2 active_2 active_1 vdd 0 sg13g2_buf_1
 xstart start active_2 vdd 0 sg13g2_buf_1
 
 * Signal edge
-vstop stop_source 0 pulse(0 {vdd} {stop_at+free+first*step} 20p 20p {stop_width} {period+step})
+vstop stop_source 0 pulse(0 {vdd} {stop_at+free+(first-1)*step} 20p 20p {stop_width} {period+step})
 xstop stop stop_source vdd 0 sg13g2_buf_1
 
 * Device under test
@@ -113,7 +122,7 @@ rusage time
 
 * Read every output just before the next clear
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(ovf) v(corr) v(hit)
-let reading = time/period - 1
+let reading = time/period - 2
 let delay = (reading + first)*step
 set wr_singlescale
 set wr_vecnames

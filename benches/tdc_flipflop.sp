@@ -41,9 +41,9 @@ vstop stop_source 0 pulse(0 {vdd} {clock_at} 20p 20p {clock_width} {period})
 xstop stop stop_source vdd 0 sg13g2_buf_1
 xpstop stopb stop vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 xnstop stopb stop 0 0 sg13_lv_nmos w=0.42u l=0.13u
-xpsa sampleup stopb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xpsb sampleup vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpsc sample clear sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsc sampleup clear vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsa sample stopb sampleup vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsb sample vdd sampleup vdd sg13_lv_pmos w=1u l=0.13u
 xnsa sample stopb lowsample 0 sg13_lv_nmos w=2u l=0.13u
 xnsb lowsample vdd 0 0 sg13_lv_nmos w=2u l=0.13u
 xnsc sample clear 0 0 sg13_lv_nmos w=0.6u l=0.13u
@@ -101,8 +101,8 @@ xload11 vdd capture open load11 vdd 0 cdc_tdc_sample
 xload12 0 capture open load12 vdd 0 cdc_tdc_sample
 xload13 vdd capture open load13 vdd 0 cdc_tdc_sample
 xhit clearb sample hitfirst hitsecond hitb vdd 0 cdc_tdc_core
-xlatchp latchb sample latchup vdd sg13_lv_pmos w=0.5u l=0.13u
-xlatchk latchb sample keepdown 0 sg13_lv_nmos w=0.2u l=0.13u
+xlatchp latchb sample latchup vdd sg13_lv_pmos w=1.2u l=0.13u
+xlatchk latchb sample keepdown 0 sg13_lv_nmos w=0.6u l=0.13u
 xenablep vdd capture vdd vdd sg13_lv_pmos w=2u l=0.13u
 xenablen 0 capture 0 0 sg13_lv_nmos w=0.6u l=0.13u
 

@@ -153,16 +153,16 @@ come from a reading of the revised plan.
      - Edge-triggered sampling flip-flops clocked by the stop, the clock-gating latch that corrects
        the count at the wrap, and a decoder that takes the half-turn with the counter.
      - Decoder cases typed in from the ring's state, run on the Python and the SystemVerilog
-       decoder. ``tdc`` bench ``max_error_lsb``: 1 LSB at tt and ss_cold; no figure at ff_hot,
-       where one reading came with the overflow set (pending). No reading a turn high at tt or
-       ss_cold.
+       decoder. ``tdc`` bench ``max_error_lsb``: 1 LSB at tt, ss_cold and ff_hot, so no reading a
+       turn high (direct runs of the kept TDC; the counter is clocked through a Schmitt trigger
+       since a caught tap edge made it count a dip at ff_hot).
    * - R15
      - Steps of LSB/2, two points a code and dropped readings let a code 1.9 LSB wide read 0.5 LSB.
      - high
      - Steps of LSB/8, at least 8 points a code, every reading kept, and a largest-error figure.
      - The sweep script's tests with staircases of known DNL in both orders. ``tdc`` bench at LSB/8.5
-       over 1.5 turns: DNL 0.059 LSB at tt and 0.298 at ss_cold, with 1 and 2 steps back (pending);
-       no figure at ff_hot (pending).
+       over 1.5 turns: DNL 0.176 LSB at tt and ss_cold and 0.412 at ff_hot, no step back at any of
+       them (direct runs of the kept TDC).
    * - R16
      - The Vref follower's error moved 4.2 mV over supply and temperature at tt, with 28 to 30 dB of
        loop gain.

@@ -212,24 +212,50 @@ Steps back near code edges
    The tdc bench at tt and ss_cold then gave 2 steps back each: one flip-flop read a stage that had
    switched 110 ps before the capture edge as not yet switched, between two readings that read it
    right. Its input node fell over about 100 ps through a stacked 0.8 um pull-down, so the latch
-   took its decision from a node still between the rails, and the outcome changed with the history
-   of the run and with the time step (a rerun with a 5 ps maximum step read it right). The input
-   stage's clock devices are now wider than its data devices (2.8 and 1.2 um against 1.8 and
-   0.8 um), so the input node follows the data faster without more load on the ring, and the
-   latch's data device is 0.5 um. The readings at the two places that stepped back before read
-   right in a four-reading rerun, but the whole sweep still gave 1 step back at tt (at 6 ps, next
-   to the first code) and 2 at ss_cold (at 937 and 2812 ps). This is still open.
+   took its decision from a node still between the rails. The input stage's clock devices are now
+   wider than its data devices (2.8 and 1.2 um against 1.8 and 0.8 um), so the input node follows
+   the data faster without more load on the ring, and the latch's data device is 0.5 um. The whole
+   sweep still gave 1 step back at tt (at 6 ps) and 2 at ss_cold (at 937 and 2812 ps).
+
+First reading of each run late
+   Every one of those steps back was the first reading of one of the bench's eight runs. A rerun of
+   four readings at ss_cold put the ring 26 ps later against the capture edge in its first reading,
+   while the other three moved by the sweep step within 0.5 ps. Three causes added up. The ring
+   enable's pull-up had its start device at the supply, with inner nodes at levels set by how long
+   the TDC had rested, and the ring started 31 ps late. The sampling line's pull-up had its stop
+   device at the supply in the same way, and the capture came 12 ps late. The sampling flip-flops'
+   inner nodes float while the ring rests and drift for microseconds, so every stage ran about
+   0.7 ps slower after the operating point, 7 ps at stage 10. Both pull-ups now have their clear
+   device at the supply and their late input next to the output, and the first ring stage's inner
+   node is held at VDD while the ring rests. That left the ring starting 12.7 ps late, because the
+   bench released the clear only three buffer delays before the start and the inner nodes were
+   still charging from it, from 0.16 V after the operating point and from 0.70 V after a reading.
+   The bench now releases the clear 0.9 ns before the start (the controller releases it a whole
+   discharge before the early edge), and the enable and the capture then came within 1 ps in every
+   reading. Each run now
+   starts with one reading that is not kept, so that every kept reading follows a reading 10 ns
+   earlier, as in one unbroken sweep. The flip-flops' drift stays: a reading after a long rest runs
+   about 0.9% slower at ss_cold than one 10 ns after another reading.
 
 Counter jump at ff_hot
    In the same run at ff_hot one reading at position 11 came with a count of 14 where 0 was due
-   (c1, c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB. The gating latch passes stage 6's
-   fall at position 7 to the counter clock about four stage delays later at ff_hot, so a sampling
-   edge near position 11 could close the latch while its output moved, and its minimum-size clocked
-   keeper could leave the counter clock between the rails; a rerun of that reading from another
-   starting reading did not repeat the jump, so this is the likely cause, not a confirmed one. The
-   keeper is now 0.8/0.5 um. The next run at ff_hot still gave one reading, at 917 ps (position 23
-   to 24, just after the counter's clock edge at 22), with the sticky overflow set and a count of
-   18, so the sweep has no figure there. This is still open.
+   (c1, c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB, and in the next run one reading at
+   917 ps came with the sticky overflow set and a count of 18. A rerun of the readings from 912 to
+   922 ps in 1 ps steps repeated it and showed the cause: the gating latch's minimum-size clocked
+   inverter lagged stage 6 by about 90 ps, so the sampling edge found its output between the rails
+   long after stage 6 had risen, the keeper pulled it back, and turn made a pulse to 0.6 V that upset
+   the counter's first stage. The latch now takes stage 5 through a 0.6/0.3 um inverter, which
+   loads stage 5 about as the old latch input loaded stage 6, and its clocked inverter and keeper
+   are 1.2/0.6 um. The LSB at ff_hot stayed 39.22 ps.
+
+Counter clocked by a dip of turn
+   With the faster latch the ff_hot sweep gave one reading at 1504 ps with a count of 2 where 1 was
+   due (30 LSB high). The sampling edge had caught stage 5 as it switched, near position 7: turn
+   dipped to between 0.69 and 0.84 V in nine readings 0.5 ps apart and came back, and the counter's first
+   stage took one of those dips for a clock edge. The counter is now clocked through a Schmitt
+   trigger on turn, switching near 0.46 and 0.96 V at ff_hot and 0.23 and 0.89 V at ss_cold (DC
+   sweep of the trigger alone), which passes every whole edge of turn and none of the dips. A rerun
+   of the same 18 readings gave the right count in each.
 
 LSB over 40 ps at ff_hot
    The flip-flops' input gates on the ring nodes grew from 2.15 to 2.4 um with the capture clock
@@ -249,7 +275,16 @@ Conversion stopped in calibration with the latch flip-flops
    A 5 pF conversion at tt with the TDC of commit e464edf (``make convert``, 10 ns maximum step)
    stopped with 'timestep too small' at 8.229 us, at the rising edge of a branch step in
    calibration, after 3126 CPU seconds. The same deck converted with the TDC of commit ac23d52.
-   The cause is not found yet. This is still open.
+   With the faster gating latch it stopped at 11.029 us, after 2488 CPU seconds, and a copy that
+   saved every node showed the moment: 27 to 29 ns after the branch step's edge, as the early
+   branch's shifter tripped and the early edge began to rise, Newton failed at every time step down
+   to 1e-20 s. A 60 ns restart from the node voltages of that run failed the same way with KLU and
+   with the default solver, at maximum steps of 1, 3 and 10 ns, and ran through with trapezoidal
+   integration or backward Euler, and with the TDC's start and stop inputs cut or each driven
+   through a kit buffer. The restart is not faithful, though: the whole conversion with trapezoidal
+   integration stopped at 2.83 us, after reset release, and with the two kit buffers at 7.829 us,
+   again as an early edge rose. Both changes were taken back. The cause is not found. This is
+   still open.
 
 Conversion stopped in discharge
    The first conversion with the revised blocks stopped at 18.63 us with 'timestep too small', 27 ns

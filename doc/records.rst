@@ -231,6 +231,11 @@ crossing of VDD/2 for data edges 1e-15, 1e-13 and 1e-11 s away.
      - +1.1 (ss_cold +12.8, ff_hot -6.9)
      - 0 (ss_cold 1)
      - not run
+   * - The same, with the sampling line's pull-up reordered and the wider gating latch on the
+       sampling line
+     - +0.07 (ss_cold +12.7, ff_hot -8.1)
+     - 0 (ss_cold 1)
+     - not run
 
 tdc bench runs
 --------------
@@ -271,7 +276,7 @@ Each run is ``signoff sim signoff/cdc.toml tdc --corner C`` (schematic), eight s
      - 420 (a count of 14 at position 11)
      - 4927
    * - Clock devices of the input stage 2.8 and 1.2 um, data device 0.5 um, gating-latch keeper
-       0.8/0.5 um (kept)
+       0.8/0.5 um
      - tt
      - 0.059
      - 1 (at 6 ps)
@@ -289,11 +294,50 @@ Each run is ``signoff sim signoff/cdc.toml tdc --corner C`` (schematic), eight s
      -
      -
      - 9741
+   * - Gating latch fed from stage 5 through a 0.6/0.3 um inverter, its clocked inverter and keeper
+       1.2/0.6 um, and the enable and sampling-line pull-ups with their late input next to the output
+     - tt
+     - 0.173
+     - 0
+     - 1
+     - 10882
+   * -
+     - ss_cold
+     - 0.296
+     - 2 (at 1408 and 2816 ps, each the first reading of a run)
+     - 1
+     - 11428
+   * -
+     - ff_hot
+     - 0.412
+     - 1
+     - 30 (a count of 2 at 1504 ps)
+     - 10684
+   * - The same with the counter clocked through a Schmitt trigger, the first stage's inner node held
+       at VDD while the ring rests, the clear released 0.9 ns before the start and one reading not
+       kept at the start of each run (kept)
+     - tt
+     - 0.176
+     - 0
+     - 1
+     - 12356
+   * -
+     - ss_cold
+     - 0.176
+     - 0
+     - 1
+     - 12914
+   * -
+     - ff_hot
+     - 0.412
+     - 0
+     - 1
+     - 12139
 
-The last three runs went side by side with each other and with a whole conversion, and their CPU
-seconds grew with that load: the same tt sweep of the first latch flip-flops took 3924 CPU seconds
-with little else running. The free ring's LSB in the kept runs was 53.33 ps at tt, 83.0 ps at ss_cold and 39.17 ps at
-ff_hot, and the range 318.7 ns at ss_cold.
+Each group of three runs went side by side, and the last nine with a whole conversion as well, so
+their CPU seconds grew with that load: the same tt sweep of the first latch flip-flops took 3924 CPU
+seconds with little else running. The free ring's LSB in the kept runs was 53.38 ps at tt, 83.11 ps
+at ss_cold and 39.22 ps at ff_hot, and the range 319.1 ns at ss_cold.
 
 Crossings of the ranges
 -----------------------
@@ -473,10 +517,12 @@ drift, and every row of the frontend and mux benches, is met at every crossing.
      - 25.05
      - 5.66
 
-The tdc bench with the TDC of commit e464edf was run at four of the crossings, two at a time, by
-``signoff sim sweeps/crossings.toml tdc --corner C`` (schematic). It was not run at tt_lv_hot,
-tt_hv_cold, ss_cold_bcs and ff_hot_wcs. The last two differ from ss_cold and ff_hot only in the
-resistor and capacitor corners, and the TDC holds no resistor or capacitor of the kit.
+The tdc bench was run at the crossings by ``signoff sim sweeps/crossings.toml tdc --corner C``
+(schematic): with the TDC of commit e464edf at four of them, two at a time, and with the kept TDC
+(Schmitt-triggered counter clock) at three, side by side and beside a whole conversion. The kept
+TDC was not run at ss_hv_cold, tt_lv_cold, tt_hv_hot, ss_cold_bcs and ff_hot_wcs. The last two
+differ from ss_cold and ff_hot only in the resistor and capacitor corners, and the TDC holds no
+resistor or capacitor of the kit, but they were not run.
 
 .. list-table:: TDC
    :header-rows: 1
@@ -488,34 +534,55 @@ resistor and capacitor corners, and the TDC holds no resistor or capacitor of th
      - Steps back
      - Largest error (LSB)
      - CPU s
-   * - ss_hv_cold
+   * - ss_hv_cold, TDC of e464edf
      - 49.59
      - 190.4
      - 0.184
      - 1
      - 1
      - 6909
-   * - ff_lv_hot
+   * - ff_lv_hot, TDC of e464edf
      - 55.07
      - 211.5
      - 0.298
      - 2
      - 1
      - 6455
-   * - tt_lv_cold
+   * - tt_lv_cold, TDC of e464edf
      - 67.68
      - 259.9
      - 0.29
      - 1
      - 1
      - 7043
-   * - tt_hv_hot
+   * - tt_hv_hot, TDC of e464edf
      - 46.06
      - 176.9
      - 0.298
      - 1
      - 1
      - 6651
+   * - ff_lv_hot, kept TDC
+     - 55.14
+     - 211.7
+     - 0.294
+     - 0
+     - 1
+     - 11654
+   * - tt_lv_hot, kept TDC
+     - 67.48
+     - 259.1
+     - 0.18
+     - 0
+     - 1
+     - 11956
+   * - tt_hv_cold, kept TDC
+     - 42.79
+     - 164.3
+     - 0.061
+     - 0
+     - 1
+     - 12136
 
 With Vcx held at VDD, the off PMOS devices on vcx leak 2.7% of a step's charge per step at ff_hot
 (3.0% at ff_lv_hot, 0.6% at tt and 85 C). The leakage row holds Vcx at 0.70 VDD, where it is
@@ -528,5 +595,5 @@ Runs not made yet
 ``make convert-2p2`` (a 2.2 pF conversion at tt, which would show a missing previous reading),
 ``make linearity``, ``make power`` and ``make refcap`` have not been run: each holds one or more
 whole-converter runs of over an hour of CPU. The open and shorted sensor have no make target yet.
-The tdc bench has not been run at tt_lv_hot, tt_hv_cold, ss_cold_bcs and ff_hot_wcs, and the
-``tdc_flipflop`` deck at no crossing.
+The tdc bench with the kept TDC has not been run at ss_hv_cold, tt_lv_cold, tt_hv_hot,
+ss_cold_bcs and ff_hot_wcs, and the ``tdc_flipflop`` deck at no crossing.
