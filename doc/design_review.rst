@@ -23,29 +23,29 @@ in ``signoff/pending``.
      - high
      - The crossing is the first reading greater than out1, and out1 keeps 4 fraction bits. The
        model, the controller and every bench use this one definition.
-     - Controller testbench, case ``tie at the crossing``; an at-least comparison fails it.
+     - Controller testbench, case ``tie at the crossing``. An at-least comparison fails it.
    * - R2
      - At 2.2 pF and tt a TDC armed by the comparator starts only after the step before the crossing,
        so the crossing has no previous reading and the code errs by up to a count.
      - high
      - The TDC is armed at every measured edge, its start is gated by the inverted stop, and the
        comparator's decision is registered as each reading's valid bit.
-     - ``make convert-2p2`` (recorded); testbench case ``crossing without a valid previous reading``.
+     - ``make convert-2p2`` (recorded). Testbench case ``crossing without a valid previous reading``.
    * - R3
      - Without a clear between steps the last calibration reading is still held at the first
        discharge step, and half the conversions stop there with count 0.
      - high
      - The counter, correction latch, sampling flip-flops and stop flag are cleared in the low clock
        phase after each sample.
-     - ``tdc`` bench (consecutive readings with the clear); ``convert`` bench.
+     - ``tdc`` bench (consecutive readings with the clear). ``convert`` bench.
    * - R4
      - At ss_cold and 2 pF the deciding reading is taken near 0.70 V, where the chain takes up to
        124 ns against a 90 ns deadline, and the turn counter wraps.
      - high
-     - One discharge step takes two clock periods, so each chain edge has 200 ns; the edge and its
-       reading must finish within 180 ns at the lowest read Vcx; the TDC range is 1.2 times the
+     - One discharge step takes two clock periods, so each chain edge has 200 ns. The edge and its
+       reading must finish within 180 ns at the lowest read Vcx. The TDC range is 1.2 times the
        longest reading, with a 7-bit turn counter and a sticky overflow bit.
-     - ``frontend`` bench at ss_cold, ``deadline_ns`` (``make frontend-ss-cold``, recorded);
+     - ``frontend`` bench at ss_cold, ``deadline_ns`` (``make frontend-ss-cold``, recorded).
        ``linearity`` at ss_cold.
    * - R5
      - At ss_cold a stage load reaches only 83 to 86% of Vcx before the clearing edge, so the charge
@@ -53,44 +53,44 @@ in ``signoff/pending``.
      - high
      - 200 ns per chain edge, and every stage load settles within 0.1% of its rail before the
        opposite edge at the lowest read Vcx at ss_cold.
-     - ``frontend`` bench at ss_cold, ``settled_pct`` (recorded); ``refcap`` row (pending).
+     - ``frontend`` bench at ss_cold, ``settled_pct`` (recorded). ``refcap`` row (pending).
    * - R6
      - With 60 uS at 85 C the Vref follower leaves 0.114, 0.075 and 0.037 counts before each
        calibration edge at 85, 27 and -40 C, which moves the trimmed reference code by 0.5%.
      - high
      - Vref follower gm of at least 100 uS at 85 C on an 8 uA tail, and the term added to the
        reference-code budget.
-     - ``follower`` bench, ``gm_vref_us`` at ff_hot; ``refcap`` row (pending).
+     - ``follower`` bench, ``gm_vref_us`` at ff_hot. ``refcap`` row (pending).
    * - R7
      - Per-edge jitter grows by about 1.29 from tt to ff_hot, so the 8 fF resolution closed at tt
        alone reaches 8.4 fF at ff_hot.
      - medium
      - The jitter allowance is set at ff_hot, and S is at least 1.25 TDC LSB per mV at every corner.
-     - ``frontend`` bench, ``s_ps_per_mv`` at every corner; resolution row of the model (pending).
+     - ``frontend`` bench, ``s_ps_per_mv`` at every corner. Resolution row of the model (pending).
    * - R8
      - 150 free-running flip-flops take 24 uW at 5 MHz, which brings the total to 53 to 58 uW.
      - medium
-     - Clock gates per phase; only the sequencer runs free.
-     - ``power`` row; the logic share from OpenSTA is pending.
+     - Clock gates per phase. Only the sequencer runs free.
+     - ``power`` row. The logic share from OpenSTA is pending.
    * - R9
      - A conversion takes 4 to 20 CPU-minutes, so three in one run exceed a bench's time-out and CI
        exceeds its aim.
      - medium
-     - One conversion per ngspice run; the linearity bench is a command of three runs; each bench sets
-       its time-out; the CPU time is measured and recorded.
-     - CPU seconds printed by every whole-converter run (``cpu_seconds``); ``doc/records.rst``.
+     - One conversion per ngspice run. The linearity bench is a command of three runs. Each bench sets
+       its time-out. The CPU time is measured and recorded.
+     - CPU seconds printed by every whole-converter run (``cpu_seconds``). ``doc/records.rst``.
    * - R10
      - The follower residual and the interpolation ripple each exceed the 0.25% stretch INL.
      - medium
-     - Larger gm and two-period steps; the code assembly may correct the curvature from r(m-2).
+     - Larger gm and two-period steps. The code assembly may correct the curvature from r(m-2).
      - Model INL over 61 points (pending).
    * - R11
      - A shorted or open sensor gives count 0 or 1 with done.
      - medium
-     - A reading without a stop edge or with the overflow bit is invalid; an invalid calibration gives
+     - A reading without a stop edge or with the overflow bit is invalid. An invalid calibration gives
        all zeros, and an invalid discharge reading or a crossing without a valid previous reading
        gives all ones.
-     - Testbench cases for invalid readings; transistor runs of the open and shorted sensor (pending).
+     - Testbench cases for invalid readings. Transistor runs of the open and shorted sensor (pending).
    * - R12
      - The 2 pF Vref decoupling capacitor sits on vcx during calibration only.
      - low
@@ -100,7 +100,7 @@ in ``signoff/pending``.
      - A step-clock divider that sees only clk can restart out of phase with the sequencer after a
        reset, so the chain falls where a measured edge is expected and every result is all zeros.
      - high
-     - The chain input is the sequencer's own phase bit; the front end holds no divider.
+     - The chain input is the sequencer's own phase bit. The front end holds no divider.
      - Testbench cases ``after reset N clocks into a conversion``, at odd and even N.
    * - S2
      - In calibration the measured edge draws part of its charge from the follower and its
@@ -114,8 +114,8 @@ in ``signoff/pending``.
      - A change of ref_sel during a conversion leaves it unclear whether the next done carries the
        old input's code.
      - medium
-     - A change of ref_sel aborts the conversion without done and restarts at the 24-period settle;
-       the next done belongs to the new input.
+     - A change of ref_sel aborts the conversion without done and restarts at the 24-period settle.
+       The next done belongs to the new input.
      - Testbench cases ``to the reference in phase N`` and ``to the sensor in phase N``, in every
        phase.
 
@@ -144,7 +144,7 @@ come from a reading of the revised plan.
      - One loaded inverter a branch driven by a sharp edge, sensed by a VDD-powered level shifter,
        with a completion switch. C_sw is at least 90% cap_cmim and moves less than 0.2% from its
        27 C, 1.2 V value at each process corner.
-     - ``frontend`` bench at every corner: ``csw_drift_pct`` and ``cmim_share_pct``; crossings run;
+     - ``frontend`` bench at every corner: ``csw_drift_pct`` and ``cmim_share_pct``. Crossings run.
        ``refcap`` row (pending).
    * - R14
      - Readings next to each turn boundary came out a whole turn high (59 where 29 is due), for 3 to
@@ -154,7 +154,7 @@ come from a reading of the revised plan.
        the count at the wrap, and a decoder that takes the half-turn with the counter.
      - Decoder cases typed in from the ring's state, run on the Python and the SystemVerilog
        decoder. ``tdc`` bench ``max_error_lsb``: 1 LSB at tt, ss_cold and ff_hot, so no reading a
-       turn high (direct runs of the kept TDC; the counter is clocked through a Schmitt trigger
+       turn high (CI run of commit 6caacbe, whose TDC clocks its counter through a Schmitt trigger
        since a caught tap edge made it count a dip at ff_hot).
    * - R15
      - Steps of LSB/2, two points a code and dropped readings let a code 1.9 LSB wide read 0.5 LSB.
@@ -162,7 +162,9 @@ come from a reading of the revised plan.
      - Steps of LSB/8, at least 8 points a code, every reading kept, and a largest-error figure.
      - The sweep script's tests with staircases of known DNL in both orders. ``tdc`` bench at LSB/8.5
        over 1.5 turns: DNL 0.176 LSB at tt and ss_cold and 0.412 at ff_hot, no step back at any of
-       them (direct runs of the kept TDC).
+       them (CI run of commit 6caacbe). Every reading of the sweep is kept. Each of the bench's
+       eight runs opens with one extra reading before its first, which is not part of the sweep
+       and not kept, so that every kept reading follows another reading as in one unbroken sweep.
    * - R16
      - The Vref follower's error moved 4.2 mV over supply and temperature at tt, with 28 to 30 dB of
        loop gain.
@@ -180,15 +182,15 @@ come from a reading of the revised plan.
      - medium
      - Sampling flip-flops whose outputs move only at the stop and the clear, and a slower ring where
        quantization allows.
-     - ``timepoints_ring_ns`` of the recorded tt conversion (``make convert``), 128 against 550;
-       the sampling flip-flops' outputs now rest low from the clear to the stop; ``power`` row
+     - ``timepoints_ring_ns`` of the recorded tt conversion (``make convert``), 128 against 550.
+       The sampling flip-flops' outputs now rest low from the clear to the stop. ``power`` row
        (pending).
    * - R19
      - A 5 pF conversion took 124 CPU-minutes at tt.
      - high
      - Branches at rest outside calibration and discharge, 4 calibration readings, R18, one loaded
        stage a branch, fewer devices, and a budget of 8 CPU-minutes at tt and 16 at ss_cold.
-     - Recorded tt conversion (``make convert``); the controller's new sequence and the budget at
+     - Recorded tt conversion (``make convert``). The controller's new sequence and the budget at
        every corner are pending.
    * - R20
      - ff_hot stopped with 'timestep too small' before reset release, at the rppd thermal nodes.
@@ -202,7 +204,7 @@ come from a reading of the revised plan.
      - medium
      - The taps settle within the first settle phase, and the converter decks release rst_n 1 us
        after the supply ramp.
-     - ``string`` bench: ``settle_us``; the recorded tt conversion releases rst_n at 2 us.
+     - ``string`` bench: ``settle_us``. The recorded tt conversion releases rst_n at 2 us.
    * - R22
      - Three mutations of the controller passed its 38 testbench cases.
      - medium
@@ -231,17 +233,17 @@ come from a reading of the revised plan.
      - The reference budget added systematic terms in quadrature and reached 1.15% before mismatch.
      - medium
      - A linear sum with tighter block rows: follower drift 0.5 mV, C_sw drift 0.2%, leakage 0.1%.
-     - ``follower`` and ``frontend`` benches at every corner; ``refcap`` row (pending).
+     - ``follower`` and ``frontend`` benches at every corner. ``refcap`` row (pending).
    * - R27
      - On the plan's own figures a conversion cost 23 CPU-minutes, against a budget of 8.
      - medium
      - One loaded stage a branch, a TDC of at most 400 transistors, and the budget and time-outs
        sized from the measured timepoints of the revised blocks.
-     - Recorded tt conversion with its timepoints a branch-edge period and a ring nanosecond; the
+     - Recorded tt conversion with its timepoints a branch-edge period and a ring nanosecond. The
        budget at every corner is pending.
    * - R28
      - A 4/0.16 um sense gate on the load moved C_sw by +0.46% and -0.62% over temperature.
      - low
      - The gate area on the load is kept to a few fF, and the C_sw drift row judges the whole
        charge.
-     - ``frontend`` bench at every corner: ``csw_drift_pct``; crossings run.
+     - ``frontend`` bench at every corner: ``csw_drift_pct``. Crossings run.

@@ -74,7 +74,7 @@ Mux and front end
 
 Initial condition lost at ss_cold
    The frontend bench's operating point failed and fell back to a transient one, which dropped the
-   ``.ic`` on Vcx; Vcx started at 0 V and ``sig`` never rose. The bench now precharges Vcx through a
+   ``.ic`` on Vcx. Vcx started at 0 V and ``sig`` never rose. The bench now precharges Vcx through a
    switch that opens at 11 ns.
 
 Comparator decision lost on clearing
@@ -283,8 +283,8 @@ Conversion stopped in calibration with the latch flip-flops
    integration or backward Euler, and with the TDC's start and stop inputs cut or each driven
    through a kit buffer. The restart is not faithful, though: the whole conversion with trapezoidal
    integration stopped at 2.83 us, after reset release, and with the two kit buffers at 7.829 us,
-   again as an early edge rose. Both changes were taken back. The cause is not found. This is
-   still open.
+   again as an early edge rose. Both changes were taken back. With the kept TDC the conversion
+   stopped at 10.229 us, after 3557 CPU seconds. The cause is not found. This is still open.
 
 Conversion stopped in discharge
    The first conversion with the revised blocks stopped at 18.63 us with 'timestep too small', 27 ns
@@ -311,5 +311,5 @@ Timestep too small at ff_hot during reset
    The conversion at ff_hot stopped at 6.4 us, in the quiet stretch before reset release, with
    'timestep too small' after singular-matrix warnings on vref and a TDC gate node. Nothing was
    switching then. A 1 TOhm shunt from every node (``.option rshunt=1e12``) or a 10 ns maximum step
-   each carried a copy of the deck past that point; neither is in the converter decks yet, so the
+   each carried a copy of the deck past that point. Neither is in the converter decks yet, so the
    function row stays open at ff_hot.

@@ -56,14 +56,41 @@ A third run, with the TDC of commit e464edf (latch flip-flops whose outputs give
 the sampled level, and the decoders that take it), was made the same way with the 10 ns maximum
 step, beside the tdc bench runs and the CI run. It stopped with 'timestep too small' at 8.229 us,
 at the rising edge of a branch step in calibration, after 3126 CPU seconds and 16,719 written
-timepoints. The cause is not found yet, so with this TDC no whole conversion has finished.
+timepoints. Later runs, each beside tdc bench runs, stopped the same way as an early edge rose:
+
+.. list-table::
+   :header-rows: 1
+
+   * - TDC and deck
+     - Stopped at
+     - CPU s
+     - Timepoints
+   * - Gating latch fed from stage 5, a copy of the deck that saved every node
+     - 11.029 us
+     - 2488
+     - 58,515
+   * - The same TDC, trapezoidal integration in the converter deck
+     - 2.830 us
+     - 229
+     - 2,058
+   * - The same TDC, start and stop through kit buffers in the core
+     - 7.829 us
+     - 1283
+     - 19,460
+   * - Kept TDC (Schmitt-triggered counter clock), the committed deck
+     - 10.229 us
+     - 3557
+     - 48,421
+
+The trapezoidal integration and the buffers were taken back (``doc/failures.rst``). No whole
+conversion has finished with the latch flip-flops.
 
 Conversion CPU time of the first converter
 ------------------------------------------
 
 One 5 pF conversion from a supply ramp, measured by ``signoff run signoff/cdc.toml`` on a clean
 clone of commit f882c7b (the ``convert`` bench prints ``cpu_seconds``). The tt run was let run past
-the bench's time-out to its end; CI stops the same run after 30 minutes.
+the bench's time-out to its end. CI stops the same run after 30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +109,7 @@ the bench's time-out to its end; CI stops the same run after 30 minutes.
      - stopped with 'timestep too small' at 6.4 us, before reset release
 
 A timepoint costs 40 to 60 ms, because about 850 PSP transistors and 193 rppd resistors are evaluated
-at every Newton iteration; the TDC holds 529 of the transistors. The ring sets the number of
+at every Newton iteration, and the TDC holds 529 of the transistors. The ring sets the number of
 timepoints: each calibration reading keeps it running for about 9 ns at tt and 23 ns at ss_cold,
 at a few picoseconds a step. Reset takes about 4 CPU-minutes of the run, the 24-period settle
 about 10, and calibration most of the rest.
@@ -97,9 +124,15 @@ other benches. The CI run of commit 0ed3ba2 on a clean clone gave the same figur
 OPEN and took 2037 s.
 
 The CI run of commit e464edf on a clean clone, with the latch flip-flops in the TDC, took 1704 s
-(28.4 minutes) on 8 cores and ended SIGNOFF OPEN; the spec check took 1669 s. Its tdc bench took
+(28.4 minutes) on 8 cores and ended SIGNOFF OPEN. The spec check took 1669 s. Its tdc bench took
 10,187, 10,654 and 9,606 CPU seconds at tt, ss_cold and ff_hot, with a whole conversion and a
 single-reading rerun running beside it. Its figures are those of the tdc bench runs above.
+
+The CI run of commit 6caacbe on a clean clone, with the Schmitt-triggered counter clock in the TDC,
+took 1856 s (31 minutes) on 8 cores and ended SIGNOFF OPEN. The spec check took 1826 s. Its tdc
+bench took 11,373, 11,918 and 11,132 CPU seconds at tt, ss_cold and ff_hot, with a whole conversion
+running beside it, and gave the figures of the kept TDC's tdc bench runs above (DNL 0.176, 0.176 and
+0.412 LSB, no step back, largest error 1 LSB).
 
 The first converter's sign-off run of commit f882c7b on a clean clone took 127 minutes, set by its
 conversions and their time-out then (95 minutes), and by a pause that let the tt conversion finish.
@@ -169,11 +202,11 @@ crossing of VDD/2 for data edges 1e-15, 1e-13 and 1e-11 s away.
    * - Static output inverter, weak keepers from its output back to the precharged node
      - +10.9
      - 1
-     - over 4.3 ns (the run's end); 1.4 ns at 1e-12 s
+     - over 4.3 ns (the run's end), 1.4 ns at 1e-12 s
    * - Latch of the input node and the precharged node, no pull-up on the precharged node
      - not run
      - not run
-     - 3.9 ns; 0.26 ns at 1e-12 s
+     - 3.9 ns, 0.26 ns at 1e-12 s
    * - Full latch of the input node and the precharged node, 14 transistors
      - not run
      - not run

@@ -33,7 +33,7 @@ controller runs in Icarus through ngspice's `d_cosim`, behind the kit's buffer c
 | `cdc_follower` | five-transistor OTA in unity gain, NMOS pair in weak inversion |
 | `cdc_mux` | transmission gates for the sensor, the 4 pF reference capacitor and Vref, and a series charge switch |
 | `cdc_frontend` | per branch one loaded inverter with a 168 fF cap_cmim load, a VDD-powered level shifter, a completion switch, and the NAND SR-latch delay comparator |
-| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter corrected by a clock-gating latch, sticky overflow, 377 transistors |
+| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter clocked through a clock-gating latch and a Schmitt trigger, sticky overflow, 388 transistors |
 
 The TDC's outputs q0 to q14 are the inverse of the ring levels that its flip-flops sample. They rest
 low from the clear until the stop edge and move only at these two edges, so the controller's inputs
@@ -44,7 +44,8 @@ through one of these.
 ## Results
 
 The figures below come from `signoff run signoff/cdc.toml` in the CI run (`.ci/run`) of commit
-e464edf on a clean clone, which took 28 minutes on 8 cores and ended SIGNOFF OPEN. Every figure is
+6caacbe on a clean clone, which took 31 minutes on 8 cores and ended SIGNOFF OPEN. Later commits
+change only documents and `signoff/pending`. Every figure is
 from schematic simulation with estimated wire loads. No block is drawn yet and the behavioural
 model is not built, so no figure comes from an extracted layout or the model. Where two values
 share a cell, they are at 2 pF and 8 pF of load.
@@ -53,15 +54,11 @@ share a cell, they are at 2 pF and 8 pF of load.
 |---|---|---|---|---|---|
 | pm_vref (deg) | at least 50 | 64.0 / 71.6 | 63.9 / 71.3 | 63.9 / 71.9 | met |
 | pm_vearly (deg) | at least 50 | 69.9 / 76.1 | 69.8 / 75.6 | 69.9 / 76.3 | met |
-| tdc_dnl (LSB) | at most 0.7 | 0.059 | 0.298 | no figure | open |
-| tdc_monotonic (steps back) | 0 | 1 | 2 | no figure | open |
+| tdc_dnl (LSB) | at most 0.7 | 0.176 | 0.176 | 0.412 | met |
+| tdc_monotonic (steps back) | 0 | 0 | 0 | 0 | met |
 | function, inl, conversion_time, power | see the specification | linearity bench not built | | | open |
 | refcap | at most 1% | refcap bench not built | | | open |
 | resolution, monotonic, model_agreement, logic and flow rows | see the specification | not built | | | open |
-
-At ff_hot one reading of the TDC sweep came with the sticky overflow set and a count of 18 where 0
-was due, so that corner gives no linearity figure. At tt and ss_cold a sampling flip-flop read a
-stage differently from the readings on either side, once at tt and twice at ss_cold.
 
 The design's own rows:
 
@@ -84,9 +81,9 @@ The design's own rows:
 | frontend_deadline at the lowest read Vcx (ns) | at most 150 | 58.4 | 134.3 | 35.1 | met |
 | frontend_settled (%) | at least 99.9 | 99.994 | 99.985 | 99.996 | met |
 | frontend_sensitivity (ps/mV) | at least 50 | 190.6 | 625.8 | 86.7 | met |
-| tdc_error (LSB) | at most 1 | 1 | 1 | no figure | open |
-| tdc_range at ss_cold (ns) | at least 180 | | 318.7 | | met |
-| tdc_lsb at ff_hot (ps) | at most 40 | 53.33 | 83.0 | 39.17 | met |
+| tdc_error (LSB) | at most 1 | 1 | 1 | 1 | met |
+| tdc_range at ss_cold (ns) | at least 180 | | 319.1 | | met |
+| tdc_lsb at ff_hot (ps) | at most 40 | 53.38 | 83.11 | 39.22 | met |
 
 The planted fault, the follower with its inputs swapped, was caught by the same run's faults
 check.
@@ -131,18 +128,15 @@ Longer runs are make targets whose results are kept in `doc/records.rst`:
 Everything not met or not built stands in `signoff/pending`, which CI prints. The main ones are
 listed here.
 
-- The TDC steps back once at tt and twice at ss_cold, where a sampling flip-flop decides a
-  stage that switched near its capture edge differently from the readings beside it. At ff_hot one
-  reading came with the overflow set, likely from a counter clock left between the rails when the
-  gating latch closed, so the TDC's DNL, monotonicity and largest-error rows have no figure there.
 - The followers reach about 29 to 33 dB of loop gain against a 50 dB budget, and the Vref
   follower's error moves up to 2.7 mV over supply and temperature against 0.5 mV. A
   five-transistor follower cannot reach that gain with this kit's devices (`doc/records.rst`).
 - A 5 pF conversion with the revised blocks converted to code 12.449 at tt in 6062 CPU seconds
   (`make convert`, recorded in `doc/records.rst`), against a budget of 8 CPU-minutes, with an
-  earlier TDC. With the TDC's latch flip-flops the same run stopped with 'timestep too small' at
-  8.229 us in calibration, so no whole conversion has finished with the current TDC. The
-  controller still toggles both branches in every period and calibrates with 16 readings.
+  earlier TDC. With the TDC's latch flip-flops the same run stops with 'timestep too small' as an
+  early edge rises, at 10.229 us in calibration with the current TDC, so no whole conversion has
+  finished with it. The cause is not found (`doc/failures.rst`). The controller still toggles both
+  branches in every period and calibrates with 16 readings.
 - The linearity bench, which carries the function, INL, conversion-time and power rows, the
   behavioural model, the production trim, the logic bench, the controller's flow, the drawn front
   end and the datasheet are not built yet.
