@@ -198,9 +198,9 @@ xq14 n14 capture open q14 vdd vss cdc_tdc_sample
 * Clock-gating latch
 * The counter is clocked from stage 6's rising edge, 22 stage delays into each turn, far from the turn edge
 * at stage 14 that the decoder sees. tap is stage 5 inverted, so it rises with stage 6 and keeps the
-* latch's load off the ring: a 0.6/0.3 um inverter loads stage 5 as the old latch input loaded stage 6. The
-* latch passes tap until the sampling edge and then holds it, so its level tells whether the count already
-* includes the current turn.
+* latch's load off the ring: a 0.6/0.3 um inverter loads stage 5 about as the old latch input loaded
+* stage 6. The latch passes tap until the sampling edge and then holds it, so its level tells whether the
+* count already includes the current turn.
 xptap tap n5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xntap tap n5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * clocked inverter
