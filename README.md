@@ -45,7 +45,7 @@ through one of these.
 
 The figures below come from `signoff run signoff/cdc.toml` in the CI run (`.ci/run`) of commit
 6caacbe on a clean clone, which took 31 minutes on 8 cores and ended SIGNOFF OPEN. Later commits
-change only documents and `signoff/pending`. Every figure is
+change only documents, netlist comments and `signoff/pending`. Every figure is
 from schematic simulation with estimated wire loads. No block is drawn yet and the behavioural
 model is not built, so no figure comes from an extracted layout or the model. Where two values
 share a cell, they are at 2 pF and 8 pF of load.
