@@ -552,10 +552,10 @@ drift, and every row of the frontend and mux benches, is met at every crossing.
 
 The tdc bench was run at the crossings by ``signoff sim sweeps/crossings.toml tdc --corner C``
 (schematic): with the TDC of commit e464edf at four of them, two at a time, and with the kept TDC
-(Schmitt-triggered counter clock) at three, side by side and beside a whole conversion. The kept
-TDC was not run at ss_hv_cold, tt_lv_cold, tt_hv_hot, ss_cold_bcs and ff_hot_wcs. The last two
-differ from ss_cold and ff_hot only in the resistor and capacitor corners, and the TDC holds no
-resistor or capacitor of the kit, but they were not run.
+(Schmitt-triggered counter clock, commit 6caacbe) at all eight, three side by side beside a whole
+conversion and then five side by side, which is why their CPU seconds are high. ss_cold_bcs and
+ff_hot_wcs differ from ss_cold and ff_hot only in the resistor and capacitor corners, and the TDC
+holds no resistor or capacitor of the kit, so they give the figures of ss_cold and ff_hot.
 
 .. list-table:: TDC
    :header-rows: 1
@@ -616,6 +616,41 @@ resistor or capacitor of the kit, but they were not run.
      - 0
      - 1
      - 12136
+   * - ss_hv_cold, kept TDC
+     - 49.66
+     - 190.7
+     - 0.059
+     - 0
+     - 1
+     - 21499
+   * - tt_lv_cold, kept TDC
+     - 67.76
+     - 260.2
+     - 0.176
+     - 0
+     - 1
+     - 21233
+   * - tt_hv_hot, kept TDC
+     - 46.1
+     - 177.0
+     - 0.296
+     - 0
+     - 1
+     - 20524
+   * - ss_cold_bcs, kept TDC
+     - 83.11
+     - 319.1
+     - 0.176
+     - 0
+     - 1
+     - 21544
+   * - ff_hot_wcs, kept TDC
+     - 39.22
+     - 150.6
+     - 0.412
+     - 0
+     - 1
+     - 20337
 
 With Vcx held at VDD, the off PMOS devices on vcx leak 2.7% of a step's charge per step at ff_hot
 (3.0% at ff_lv_hot, 0.6% at tt and 85 C). The leakage row holds Vcx at 0.70 VDD, where it is
@@ -628,5 +663,4 @@ Runs not made yet
 ``make convert-2p2`` (a 2.2 pF conversion at tt, which would show a missing previous reading),
 ``make linearity``, ``make power`` and ``make refcap`` have not been run: each holds one or more
 whole-converter runs of over an hour of CPU. The open and shorted sensor have no make target yet.
-The tdc bench with the kept TDC has not been run at ss_hv_cold, tt_lv_cold, tt_hv_hot,
-ss_cold_bcs and ff_hot_wcs, and the ``tdc_flipflop`` deck at no crossing.
+The ``tdc_flipflop`` deck has not been run at any crossing.
