@@ -218,44 +218,43 @@ Steps back near code edges
    sweep still gave 1 step back at tt (at 6 ps) and 2 at ss_cold (at 937 and 2812 ps).
 
 First reading of each run late
-   Every one of those steps back was the first reading of one of the bench's eight runs. A rerun of
-   four readings at ss_cold put the ring 26 ps later against the capture edge in its first reading,
-   while the other three moved by the sweep step within 0.5 ps. Three causes added up. The ring
-   enable's pull-up had its start device at the supply, with inner nodes at levels set by how long
-   the TDC had rested, and the ring started 31 ps late. The sampling line's pull-up had its stop
-   device at the supply in the same way, and the capture came 12 ps late. The sampling flip-flops'
-   inner nodes float while the ring rests and drift for microseconds, so every stage ran about
-   0.7 ps slower after the operating point, 7 ps at stage 10. Both pull-ups now have their clear
-   device at the supply and their late input next to the output, and the first ring stage's inner
-   node is held at VDD while the ring rests. That left the ring starting 12.7 ps late, because the
-   bench released the clear only three buffer delays before the start and the inner nodes were
-   still charging from it, from 0.16 V after the operating point and from 0.70 V after a reading.
-   The bench now releases the clear 0.9 ns before the start (the controller releases it a whole
-   discharge before the early edge), and the enable and the capture then came within 1 ps in every
-   reading. Each run now
-   starts with one reading that is not kept, so that every kept reading follows a reading 10 ns
-   earlier, as in one unbroken sweep. The flip-flops' drift stays: a reading after a long rest runs
-   about 0.9% slower at ss_cold than one 10 ns after another reading.
+   Every one of those steps back was the first reading of one of the bench's eight runs. A scratch
+   rerun of the tdc bench's deck over four readings at ss_cold put the ring 26 ps later against the
+   capture edge in its first reading, while the other three moved by the sweep step within 0.5 ps.
+   Three causes added up. The ring enable's pull-up had its start device at the supply, with inner
+   nodes at levels set by how long the TDC had rested, and the ring started 31 ps late. The sampling
+   line's pull-up had its stop device at the supply in the same way, and the capture came 12 ps late.
+   The sampling flip-flops' inner nodes float while the ring rests and drift for microseconds, so
+   every stage ran about 0.7 ps slower after the operating point, 7 ps at stage 10. Both pull-ups now
+   have their clear device at the supply and their late input next to the output, and the first ring
+   stage's inner node is held at VDD while the ring rests. That left the ring starting 12.7 ps late,
+   because the bench released the clear only three buffer delays before the start and the inner nodes
+   were still charging from it, from 0.16 V after the operating point and from 0.70 V after a
+   reading. The bench now releases the clear 0.9 ns before the start (the controller releases it a
+   whole discharge before the early edge), and the enable and the capture then came within 1 ps in
+   every reading. Each run now starts with one reading that is not kept, so that every kept reading
+   follows a reading 10 ns earlier, as in one unbroken sweep. The flip-flops' drift stays: a reading
+   after a long rest runs about 0.9% slower at ss_cold than one 10 ns after another reading.
 
 Counter jump at ff_hot
-   In the same run at ff_hot one reading at position 11 came with a count of 14 where 0 was due
-   (c1, c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB, and in the next run one reading at
-   917 ps came with the sticky overflow set and a count of 18. A rerun of the readings from 912 to
-   922 ps in 1 ps steps repeated it and showed the cause: the gating latch's minimum-size clocked
-   inverter lagged stage 6 by about 90 ps, so the sampling edge found its output between the rails
-   long after stage 6 had risen, the keeper pulled it back, and turn made a pulse to 0.6 V that upset
-   the counter's first stage. The latch now takes stage 5 through a 0.6/0.3 um inverter, which
-   loads stage 5 about as the old latch input loaded stage 6, and its clocked inverter and keeper
-   are 1.2/0.6 um. The LSB at ff_hot stayed 39.22 ps.
+   In the same run at ff_hot one reading at position 11 came with a count of 14 where 0 was due (c1,
+   c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB, and in the next run one reading at
+   917 ps came with the sticky overflow set and a count of 18. A scratch rerun of the tdc bench's deck
+   over the readings from 912 to 922 ps in 1 ps steps repeated it and showed the cause: the gating
+   latch's minimum-size clocked inverter lagged stage 6 by about 90 ps, so the sampling edge found
+   its output between the rails long after stage 6 had risen, the keeper pulled it back, and turn
+   made a pulse to 0.6 V that upset the counter's first stage. The latch now takes stage 5 through a
+   0.6/0.3 um inverter, which loads stage 5 about as the old latch input loaded stage 6, and its
+   clocked inverter and keeper are 1.2/0.6 um. The LSB at ff_hot stayed 39.22 ps.
 
 Counter clocked by a dip of turn
    With the faster latch the ff_hot sweep gave one reading at 1504 ps with a count of 2 where 1 was
    due (30 LSB high). The sampling edge had caught stage 5 as it switched, near position 7: turn
-   dipped to between 0.69 and 0.84 V in nine readings 0.5 ps apart and came back, and the counter's first
-   stage took one of those dips for a clock edge. The counter is now clocked through a Schmitt
-   trigger on turn, switching near 0.46 and 0.96 V at ff_hot and 0.23 and 0.89 V at ss_cold (DC
-   sweep of the trigger alone), which passes every whole edge of turn and none of the dips. A rerun
-   of the same 18 readings gave the right count in each.
+   dipped to between 0.69 and 0.84 V in nine readings 0.5 ps apart and came back, and the counter's
+   first stage took one of those dips for a clock edge. The counter is now clocked through a Schmitt
+   trigger on turn, switching near 0.46 and 0.96 V at ff_hot and 0.23 and 0.89 V at ss_cold (DC sweep
+   of the trigger alone), which passes every whole edge of turn and none of the dips. A scratch rerun of
+   the same 18 readings gave the right count in each.
 
 LSB over 40 ps at ff_hot
    The flip-flops' input gates on the ring nodes grew from 2.15 to 2.4 um with the capture clock
