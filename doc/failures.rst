@@ -239,8 +239,8 @@ First reading of each run late
 Counter jump at ff_hot
    In the same run at ff_hot one reading at position 11 came with a count of 14 where 0 was due (c1,
    c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB, and in the next run one reading at
-   917 ps came with the sticky overflow set and a count of 18. A scratch rerun of the tdc bench's deck
-   over the readings from 912 to 922 ps in 1 ps steps repeated it and showed the cause: the gating
+   917 ps came with the sticky overflow set and a count of 18. A scratch rerun of the tdc bench's
+   deck over the readings from 912 to 922 ps in 1 ps steps repeated it and showed the cause: the gating
    latch's minimum-size clocked inverter lagged stage 6 by about 90 ps, so the sampling edge found
    its output between the rails long after stage 6 had risen, the keeper pulled it back, and turn
    made a pulse to 0.6 V that upset the counter's first stage. The latch now takes stage 5 through a
@@ -253,8 +253,8 @@ Counter clocked by a dip of turn
    dipped to between 0.69 and 0.84 V in nine readings 0.5 ps apart and came back, and the counter's
    first stage took one of those dips for a clock edge. The counter is now clocked through a Schmitt
    trigger on turn, switching near 0.46 and 0.96 V at ff_hot and 0.23 and 0.89 V at ss_cold (DC sweep
-   of the trigger alone), which passes every whole edge of turn and none of the dips. A scratch rerun of
-   the same 18 readings gave the right count in each.
+   of the trigger alone), which passes every whole edge of turn and none of the dips. A scratch
+   rerun of the same 18 readings gave the right count in each.
 
 LSB over 40 ps at ff_hot
    The flip-flops' input gates on the ring nodes grew from 2.15 to 2.4 um with the capture clock
