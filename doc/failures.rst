@@ -240,12 +240,12 @@ Counter jump at ff_hot
    In the same run at ff_hot one reading at position 11 came with a count of 14 where 0 was due (c1,
    c2 and c3 set, c2 at 1.23 V), a largest error of 420 LSB, and in the next run one reading at
    917 ps came with the sticky overflow set and a count of 18. A scratch rerun of the tdc bench's
-   deck over the readings from 912 to 922 ps in 1 ps steps repeated it and showed the cause: the gating
-   latch's minimum-size clocked inverter lagged stage 6 by about 90 ps, so the sampling edge found
-   its output between the rails long after stage 6 had risen, the keeper pulled it back, and turn
-   made a pulse to 0.6 V that upset the counter's first stage. The latch now takes stage 5 through a
-   0.6/0.3 um inverter, which loads stage 5 about as the old latch input loaded stage 6, and its
-   clocked inverter and keeper are 1.2/0.6 um. The LSB at ff_hot stayed 39.22 ps.
+   deck over the readings from 912 to 922 ps in 1 ps steps repeated it and showed the cause: the
+   gating latch's minimum-size clocked inverter lagged stage 6 by about 90 ps, so the sampling edge
+   found its output between the rails long after stage 6 had risen, the keeper pulled it back, and
+   turn made a pulse to 0.6 V that upset the counter's first stage. The latch now takes stage 5
+   through a 0.6/0.3 um inverter, which loads stage 5 about as the old latch input loaded stage 6,
+   and its clocked inverter and keeper are 1.2/0.6 um. The LSB at ff_hot stayed 39.22 ps.
 
 Counter clocked by a dip of turn
    With the faster latch the ff_hot sweep gave one reading at 1504 ps with a count of 2 where 1 was
