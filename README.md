@@ -79,7 +79,8 @@ share a cell, they are at 2 pF and 8 pF of load.
 | tdc_dnl (LSB) | at most 0.7 | 0.172 | 0.176 | 0.407 | met |
 | tdc_monotonic (steps back) | 0 | 0 | 0 | 0 | met |
 | refcap | at most 1% | refcap bench not built | | | open |
-| resolution, monotonic, model_agreement, logic and flow rows | see the specification | not built | | | open |
+| resolution at 5 pF (fF rms) | at most 8 | model not built | | | open, expected to fail |
+| monotonic, model_agreement, logic and flow rows | see the specification | not built | | | open |
 
 The 5 pF conversion at ff_hot calibrated on four edges 6.1 ns apart, as the 2 pF one did, yet
 ended with the code of a calibration without a valid reading, because the TDC counter's upper bits
@@ -176,6 +177,10 @@ listed here.
   met.
 - The mux's new bus leaks about 35 nA into the Vref follower at ff_hot, and it slows the restoring
   of the capacitor in calibration. Neither has a row yet.
+- The resolution row is expected to fail. The behavioural model that reports it is not built yet,
+  but an estimate from .noise of the front end's charging device, flicker noise above 50 kHz
+  included, already puts the resolution at tt above 8 fF rms. No bench of the project makes that
+  estimate yet.
 - The behavioural model, the production trim, the logic bench, the controller's flow, the drawn
   front end and the datasheet are not built yet, and the open and shorted sensor and the 2.2 pF
   conversion have not been run with the current blocks.
