@@ -76,28 +76,38 @@ xn4 q second vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends
 
 * Counter stage
-* True single-phase toggle on the rising edge of clock, so q counts the falling edges of the previous stage's
-* q. The clock rests high, which lets clear force the precharge node low without a fight. The keeper holds
-* the precharge node high for as long as the clock stays high, which can be a whole reading in the upper
-* stages.
-.subckt cdc_tdc_toggle clock clear q carry vdd vss
+* Toggles on the rising edge of clock, so q counts the falling edges of the previous stage's q, which is
+* also clockb. The clock rests high, which lets clear force the precharge node low without a fight.
+* Every node must hold from the stop to the clear, up to 300 ns with the clock at rest, and a floating
+* node loses its level within 100 ns at ff_hot. While the clock is high the input node is a weak latch
+* and the precharge node follows it, and carry always has a weak inverter back from q. The input node's
+* pull-down keeper is gated by the node's own inverse, so that it is off while the stage evaluates a
+* high input node.
+.subckt cdc_tdc_toggle clock clockb clear q carry vdd vss
 * input stage, transparent while clock is low
 xp1 up1 carry vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xp2 first clock up1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xn1 first carry vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn1 first carry down1 vss sg13_lv_nmos w=0.4u l=0.13u
+xn6 down1 clockb vss vss sg13_lv_nmos w=0.4u l=0.13u
+* input node keepers, the pull-down through the clocked device
+xpfi firstb first vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xnfi firstb first vss vss sg13_lv_nmos w=0.15u l=0.13u
+xkn1 first firstb low2 vss sg13_lv_nmos w=0.15u l=2u
+xkp1 first second vdd vdd sg13_lv_pmos w=0.15u l=1u
 * precharge stage
 xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xn2 second first low2 vss sg13_lv_nmos w=0.8u l=0.13u
 xn3 low2 clock vss vss sg13_lv_nmos w=0.8u l=0.13u
+xnc second clear vss vss sg13_lv_nmos w=0.5u l=0.13u
+xkp2 second carry vdd vdd sg13_lv_pmos w=0.15u l=2u
 * output stage
 xp4 carry second vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn4 carry second low3 vss sg13_lv_nmos w=0.6u l=0.13u
 xn5 low3 clock vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnc second clear vss vss sg13_lv_nmos w=0.5u l=0.13u
-* weak keeper
-xpk second carry vdd vdd sg13_lv_pmos w=0.15u l=2u
 xpq q carry vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnq q carry vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkp3 carry q vdd vdd sg13_lv_pmos w=0.15u l=4u
+xkn3 carry q vss vss sg13_lv_nmos w=0.15u l=4u
 .ends
 
 .subckt cdc_tdc vdd vss start stop clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
@@ -246,22 +256,26 @@ xnr1 corr latchb vss vss sg13_lv_nmos w=0.42u l=0.13u
 xnr2 corr hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Turn counter
-xc0 count clear c0 carry0 vdd vss cdc_tdc_toggle
-xc1 carry0 clear c1 carry1 vdd vss cdc_tdc_toggle
-xc2 carry1 clear c2 carry2 vdd vss cdc_tdc_toggle
-xc3 carry2 clear c3 carry3 vdd vss cdc_tdc_toggle
-xc4 carry3 clear c4 carry4 vdd vss cdc_tdc_toggle
-xc5 carry4 clear c5 carry5 vdd vss cdc_tdc_toggle
-xc6 carry5 clear c6 carry6 vdd vss cdc_tdc_toggle
+xc0 count shout clear c0 carry0 vdd vss cdc_tdc_toggle
+xc1 carry0 c0 clear c1 carry1 vdd vss cdc_tdc_toggle
+xc2 carry1 c1 clear c2 carry2 vdd vss cdc_tdc_toggle
+xc3 carry2 c2 clear c3 carry3 vdd vss cdc_tdc_toggle
+xc4 carry3 c3 clear c4 carry4 vdd vss cdc_tdc_toggle
+xc5 carry4 c4 clear c5 carry5 vdd vss cdc_tdc_toggle
+xc6 carry5 c5 clear c6 carry6 vdd vss cdc_tdc_toggle
 
 * Sticky overflow
-* Discharged while c6 is high and read out once it falls, on the wrap from 127 to 0.
+* Discharged while c6 is high and read out once it falls, on the wrap from 127 to 0. The keepers hold the
+* node high until c6 rises and low once the overflow bit is set. The high keeper shares ovf's pull-up
+* node behind the c6 device, so it is off while c6 discharges the node.
 xno1 overflow c6 vss vss sg13_lv_nmos w=0.42u l=0.13u
-xpo2 ovfup overflow vdd vdd sg13_lv_pmos w=0.84u l=0.13u
-xpo1 ovf c6 ovfup vdd sg13_lv_pmos w=0.84u l=0.13u
+xpo1 ovfup c6 vdd vdd sg13_lv_pmos w=0.84u l=0.13u
+xpo2 ovf overflow ovfup vdd sg13_lv_pmos w=0.84u l=0.13u
 xno2 ovf overflow vss vss sg13_lv_nmos w=0.42u l=0.13u
 xno3 ovf c6 vss vss sg13_lv_nmos w=0.42u l=0.13u
 xpor overflow clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpok overflow ovf ovfup vdd sg13_lv_pmos w=0.15u l=2u
+xnok overflow ovf vss vss sg13_lv_nmos w=0.15u l=2u
 
 * Wire loads
 * wire estimate, ring folded so that every node has the same length

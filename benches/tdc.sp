@@ -2,28 +2,31 @@
 .include ../analog/cdc_tdc.sp
 
 * Sweep plan
-* Every reading takes one period: clear, start, stop after its delay, and the read-out at the end of the
-* period, just before the next clear. The stop period is longer than the start period by one sweep step, so
-* the delay grows by one step a reading. The sweep covers one ring turn with its wrap, 304 readings or
-* about 36 LSB, from a stop that comes with the start. Its step is LSB/8.5, finer than LSB/8, because the
-* ring's codes in the sweep came out 1.3% shorter than the free ring's LSB at tt and would have had fewer
-* than 8 points. A run may take only the readings from first on, so that parts of the sweep can run side
-* by side.
+* Every reading takes one period: clear, start, stop after its delay, and the read-out one clock period
+* after the clear is released, just before the next clear, where the controller samples a reading. The
+* stop period is longer than the start period by one sweep step, so the delay grows by one step a
+* reading. The sweep covers two ring turns with both counter wraps, 608 readings or about 71 LSB, from a
+* stop that comes with the start, so that counts of 0 and 1 must each hold through the read-out with the
+* ring stopped anywhere in its turn. Its step is LSB/8.5, finer than LSB/8, because the ring's codes in
+* the sweep came out 1.3% shorter than the free ring's LSB at tt and would have had fewer than 8 points.
+* A run may take only the readings from first on, so that parts of the sweep can run side by side.
 * Each run starts with one reading one step before its first, which is not kept, so that every kept
-* reading follows a reading 10 ns earlier, as in one unbroken sweep. The flip-flops' inner nodes float
-* while the ring rests and drift for microseconds, and a reading straight after the operating point came
-* 7 ps later at stage 10 than the next at ss_cold, which made each run's first reading step back against
-* the previous run's last.
+* reading follows another reading one period earlier, as in one unbroken sweep. The flip-flops' inner
+* nodes float while the ring rests and drift for microseconds, and a reading straight after the operating
+* point came 7 ps later at stage 10 than the next at ss_cold, which made each run's first reading step
+* back against the previous run's last.
 * With free_ring set, the run holds the stop off and lets the ring turn until the counter overflows, which
 * gives the LSB that the sweep runs take.
 .param lsb=50p
-.param steps_per_lsb=8.5 readings=304 first=0
+.param steps_per_lsb=8.5 readings=608 first=0
 .param free_ring=0
 .param step={lsb/steps_per_lsb}
-* The read-out comes at least 8 ns after the stop, well before the controller's, which reads tens of
-* nanoseconds after it.
-.param period={10n+64*lsb}
+* Read each reading one 5 MHz clock period after the clear is released, as the controller does. The
+* outputs must hold that long, up to 200 ns after the stop.
+.param clock=200n
 .param active_at=2n
+.param release_at={active_at-0.9n}
+.param period={release_at+clock}
 .param stop_at=2.1n
 .param stop_width={period-stop_at-(first+readings)*step-0.4n}
 * Long enough for the overflow at the slowest corner, about 320 ns at ss_cold
@@ -43,9 +46,11 @@
 .csparam high={high}
 
 * Supplies
-* the TDC has its own source so that its current can be read
+* The TDC has its own source so that its current can be read. It ramps up from 0 V under the clear,
+* because the operating point of the TDC's many latches failed at tt and ss_cold. The stimulus buffers
+* keep a steady supply, so that no start edge comes out of the ramp.
 vsupply vdd 0 {vdd}
-vtdc vdd_tdc 0 {vdd}
+vtdc vdd_tdc 0 pwl(0 0 0.5n {vdd})
 
 * Controller clear and early edge
 * The controller releases the clear at the clock edge that raises the branch step, and the early edge comes
@@ -54,7 +59,7 @@ vtdc vdd_tdc 0 {vdd}
 * operating point, started the ring 13 ps later than the others at ss_cold. Clear rises as the active phase
 * ends and stays high for 1 ns.
 vactive active 0 pulse(0 {vdd} {active_at} 20p 20p {period-1.9n+free} {period+free})
-vclear clear_source 0 pulse({vdd} 0 {active_at-0.9n} 20p 20p {period-1n+free} {period+free})
+vclear clear_source 0 pulse({vdd} 0 {release_at} 20p 20p {period-1n+free} {period+free})
 xclear clr clear_source vdd 0 sg13g2_buf_1
 xdelay1 active_1 active vdd 0 sg13g2_buf_1
 xdelay2 active_2 active_1 vdd 0 sg13g2_buf_1

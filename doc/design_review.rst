@@ -271,7 +271,7 @@ Review of the revised blocks
 
 The revised blocks were read as netlists, and the follower, front-end and whole-converter benches were
 rerun on copies of the project, with the stalled conversion traced in the simulator. A later reading
-of the plan gave R36 to R40.
+of the plan gave R36 to R40, and a run of the converter at ff_hot gave T1.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +318,8 @@ of the plan gave R36 to R40.
    * - R33
      - The tdc bench spent a third of its time outside the turn it judges.
      - medium
-     - One free ring, and 304 readings over one turn with its wrap, at least 32 codes.
+     - One free ring, and a sweep of at least 32 codes with a counter wrap, 608 readings over
+       two turns.
      - ``tdc`` rows at every corner, and the bench's ``cpu_seconds``.
    * - R34
      - The convert deck released reset on a rising clock edge, so another option could move the
@@ -372,3 +373,9 @@ of the plan gave R36 to R40.
      - The free ring turns until the overflow bit sets, c0 to c6 are compared with the turns counted
        on the last stage at every turn, and the range is measured.
      - ``tdc`` bench ``counter_mismatches`` (row ``tdc_counter``) and ``range_ns`` at every corner.
+   * - T1
+     - At ff_hot the turn counter lost c2 to c6 within 100 ns of the stop, before the controller's
+       sample.
+     - high
+     - Weak keepers on every counter node and the overflow node.
+     - ``tdc`` bench, read at the controller's sampling instant.

@@ -227,7 +227,7 @@ Metastable sample left between the rails
    which in scratch runs of an earlier sizing settled a capture 1e-15 s from the capture instant
    within about 0.8 ns at tt. To stay
    within 400 transistors the output buffer went, so q is the inverse of the sampled stage level
-   and rests low while the clock is low, and both decoders take the inverse. The tdc bench now reads
+   and rests low while the clock is low, and both decoders take the inverse. The tdc bench then read
    out at least 8 ns after the stop.
 
 Latch flip-flop capture skew
@@ -309,22 +309,71 @@ Counter read while its carry ripples
    carry bit sat at 0.86 or 0.92 V, and the overflow bit set after 128 whole turns. The counter
    ripples. c0 moves about 10 stage delays after its clock and each further bit about 3.3 later,
    so the carry into c6 at the wrap arrives about a turn (1.6 ns at tt) after its clock, and the
-   overflow bit follows it. A reading is read out at least 8 ns after its stop, so the TDC is not
-   at fault. The check now gives a bit that the last counter clock toggled one more turn to reach
+   overflow bit follows it. A reading was read out at least 8 ns after its stop, so the TDC was not
+   at fault there. The check now gives a bit that the last counter clock toggled one more turn to reach
    its new level, and a rerun at tt gave no mismatch.
 
 Counter bits lost after the stop at ff_hot
    The 5 pF conversion at ff_hot in the CI run of commit b63cef5 ended with all zeros, the code of
    a calibration without a valid reading, though each calibration edge's ring ran 6.1 ns as at
-   2 pF. A rerun of the same deck to 10.4 us that saved the TDC's outputs shows the cause. The ring
-   stopped at 7.378 us with c0 to c6 at 0000101. At 7.4495 us, about 70 ns after the stop and at
-   the falling clock edge, c6 and the overflow bit began to toggle many times a nanosecond, and the
-   first reading was sampled with the overflow set and the counter at 0010101. The next three
-   readings came out with c6 to c0 at 1110101 where 0000101 is due. The run spent about 15,000
-   timepoints in the 200 ns after each stop, against 850 at 2 pF. The tdc bench reads its outputs
-   8 ns after the stop, so it never held a count for the 170 ns that the converter waits before its
-   sample. Not fixed yet. The counter's upper stages must hold their state for the whole step at
-   ff_hot, and the tdc bench must read out as late as the converter does.
+   2 pF. A rerun of the same deck to 10.4 us that saved the TDC's outputs showed the symptom. The
+   ring stopped at 7.378 us with c0 to c6 at 0000101. At 7.4495 us, about 70 ns after the stop and
+   at the falling clock edge, c6 and the overflow bit began to toggle many times a nanosecond, and
+   the first reading was sampled with the overflow set and the counter at 0010101. The run spent
+   about 15,000 timepoints in the 200 ns after each stop, against 850 at 2 pF. The tdc bench read
+   its outputs 8 ns after the stop, so it never held a count for the 170 ns that the converter
+   waits before its sample. At ff, 1.08 V and 85 C the linearity bench gave 6.914 at 2 pF and all
+   zeros at 5 and 8 pF.
+
+   The cause is the counter's toggle stage, whose nodes were dynamic except for a weak keeper on
+   the precharge node. Once the ring stops, every stage's clock rests, and in three of a stage's
+   four resting states a node floated: the precharge node low with the clock high, carry with the
+   clock low, and the input node low with the clock high. A scratch copy of the tdc bench's deck
+   with stops at 0.5 to 126.5 turns, read for 300 ns at ff_hot, showed the chain. Stage 0, with its
+   clock low, left carry floating at 0.115 V. That is stage 1's clock, whose clocked pull-down
+   then leaked about 30 times more, so stage 1's floating carry drooped 0.4 V in 200 ns. That is
+   stage 2's clock, and it half opened stage 2's precharge device, which pulled the floating
+   precharge node up until stage 2 toggled about 100 ns after the stop. Even with a clock at its
+   rail the precharge device leaked 2.4 nA into a floating low precharge node (scratch operating
+   point), 0.6 to 1 mV a nanosecond. The overflow node, precharged by the clear, fell from 1.32 to
+   0.83 V within 300 ns.
+
+   The tdc bench read at the controller's sampling instant alone still gave a DNL of 0.407 LSB and
+   no step back at ff_hot over its sweep of 0 to 36 LSB. A count of 1 holds while the ring stops
+   in the first stages of its second turn, because the counter's clock then rests high and stage
+   0's carry is driven. Over two turns (608 readings) the sweep at ff_hot read c6 to c0 as 1001101
+   with the overflow set where 0000001 was due from about 39 LSB on, and four of its sixteen runs
+   stopped with 'timestep too small' at node clr as the counter toggled.
+
+   Three sets of keepers failed before the kept one, each in a scratch copy of the tdc bench's
+   decks. An NMOS from the precharge node to the evaluation node under carry, with a weak PMOS on
+   carry under q, broke the count at ff_hot. While the clock was low the keeper charged the
+   evaluation node from the precharge node, and at the next rising edge the precharge node sagged
+   to 0.65 V as carry, bootstrapped to 1.5 V, began to fall, so carry stuck near mid-rail. Keepers
+   from q to the precharge node under the clock and from the input node to the evaluation node
+   under the precharge node held every node at ff_hot, but the free ring at ss_cold gave 225
+   counter mismatches, from a missed toggle of c1 at the second turn on. At each rising clock edge
+   the first keeper pulled the precharge node toward q while carry was still falling. With the
+   input node's pull-down gated by clockb, the previous stage's q, and a PMOS keeper under the
+   precharge node, the input node became a latch while the clock is high. Its NMOS keeper, still
+   gated by the precharge node, pulled it down as the stage evaluated, so at ss_cold a falling q
+   took 1.1 ns to reach the next stage and stage 3 missed a toggle at the eighth turn, and at tt
+   the overflow bit set a turn late. The kept stage gates that keeper by the input node's own
+   inverse, so that no keeper is on against a node that the stage is changing. A stage of the
+   ripple then takes 0.31 to 0.33 ns at ss_cold against 0.30 ns with no keepers, and the free ring
+   counts every turn at tt, ss_cold and ff_hot with an LSB of 39.23 ps at ff_hot.
+
+   With stops at 0.5 to 85.5 turns and 300 ns of hold, every counter and overflow node then stayed
+   within 7 mV of its rail at ff_hot, and no reading moved at ff_hot or ss_cold. With stops from
+   0.7 to 120 ns after the start, every node stayed within 11 mV of its rail and no reading moved
+   at tt, 1.32 V and 85 C, at ff, 1.08 V and 85 C and at ff_hot with worst-case passives. The TDC
+   now has 439 transistors, 51 of them for the keepers, over the plan's 400.
+
+   With the keepers the tdc bench's operating point failed at tt and ss_cold, and it converged when
+   any one kind of keeper was left out, so the DC solution of the TDC's latches had no margin even
+   before. The TDC's supply in the bench now ramps up from 0 V under the clear. A ramp of the
+   stimulus buffers' supply as well made the start buffer's output rise during the ramp, and the
+   free-ring check took that for the start.
 
 Whole converter
 ---------------

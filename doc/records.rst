@@ -744,6 +744,132 @@ their CPU seconds grew with that load: the same tt sweep of the first latch flip
 seconds with little else running. The free ring's LSB in the kept runs was 53.38 ps at tt, 83.11 ps
 at ss_cold and 39.22 ps at ff_hot, and the range 319.1 ns at ss_cold.
 
+TDC counter hold
+----------------
+
+The controller samples a reading one clock period after it releases the TDC's clear, up to 200 ns
+after the stop. The tdc bench reads there, over 608 readings (two ring turns with both counter
+wraps). Each run is ``signoff sim signoff/cdc.toml tdc --corner C`` (schematic), and
+``signoff sim sweeps/crossings.toml tdc --corner ff_lv_hot`` at ff, 1.08 V and 85 C. The counter of
+commit 98a3223 has dynamic nodes, and the kept counter has keepers on every node. The runs of the
+kept counter went with ``TDC_PARALLEL_RUNS=2``, four corners side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Counter
+     - Corner
+     - Sweep
+     - DNL (LSB)
+     - Steps back
+     - Largest error (LSB)
+     - Free-ring LSB (ps)
+     - Range (ns)
+     - Counter mismatches
+     - CPU s
+   * - Commit 98a3223
+     - ff_hot
+     - 304 readings, 0 to 36 LSB
+     - 0.407
+     - 0
+     - 1
+     - 39.22
+     - 151.5
+     - 0
+     - 1375
+   * -
+     - ff_hot
+     - 608 readings
+     - no figure: wrong counts with the overflow set from about 39 LSB, four runs stopped
+     -
+     -
+     - 39.22
+     -
+     -
+     - 1859 until the stop
+   * - Keepers (kept)
+     - tt
+     - 608 readings, 1 to 72
+     - 0.178
+     - 0
+     - 1
+     - 53.39
+     - 206.6
+     - 0
+     - 3566
+   * -
+     - ss_cold
+     - 608 readings, 0 to 71
+     - 0.176
+     - 0
+     - 1
+     - 83.10
+     - 321.8
+     - 0
+     - 3694
+   * -
+     - ff_hot
+     - 608 readings, 2 to 73
+     - 0.412
+     - 0
+     - 1
+     - 39.23
+     - 151.7
+     - 0
+     - 3449
+   * -
+     - ff_lv_hot
+     - 608 readings, 1 to 72
+     - 0.295
+     - 0
+     - 1
+     - 55.13
+     - 213.3
+     - 0
+     - 3242
+
+The free ring of the kept counter draws 325, 219, 488 and 299 uA at tt, ss_cold, ff_hot and
+ff_lv_hot while it runs, and takes 101, 67, 126 and 84 timepoints a nanosecond.
+
+The linearity bench at ff_hot and at ff, 1.08 V and 85 C (``signoff sim signoff/cdc.toml linearity
+--corner ff_hot`` and ``signoff sim sweeps/crossings.toml linearity --corner ff_lv_hot``,
+schematic, three runs side by side each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Counter
+     - Corner
+     - Code at 2, 5 and 8 pF
+     - INL (%)
+     - Time at 8 pF (us)
+     - CPU s at 2, 5 and 8 pF
+   * - Commit 98a3223
+     - ff_lv_hot
+     - 6.914, 0, 0
+     - no figure (50)
+     - 10.35, the time of a code of all zeros
+     - 715, 1016, 881
+   * - Keepers (kept)
+     - ff_hot
+     - 6.910, 13.660, 20.469
+     - 0.216
+     - 18.95
+     - 694, 842, 1039
+   * -
+     - ff_lv_hot
+     - 6.914, 13.691, 20.504
+     - 0.129
+     - 18.95
+     - 698, 844, 1031
+
+The hold of every counter and overflow node was also run in a scratch copy of the tdc bench's deck,
+not kept in the repository. It had nine readings with stops at 0.5 to 85.5 turns of the free ring,
+each held for 300 ns, and the kept counter's nodes stayed within 7 mV of their rails at ff_hot and
+ss_cold and within 11 mV at tt with 1.32 V and 85 C, at ff_lv_hot and at ff_hot with worst-case
+passives (stops from 0.7 to 120 ns there). No reading moved at any of them. The counter of commit
+98a3223 in the same deck at ff_hot moved 6 of 8 readings within 300 ns.
+
 Crossings of the ranges
 -----------------------
 

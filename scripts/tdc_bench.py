@@ -15,8 +15,8 @@ from tdc_decode import COUNTER_BITS, TURN  # noqa: E402
 from tdc_sweep import SAMPLES, SweepError, analyse, level, load  # noqa: E402
 
 DECK = "benches/tdc.sp"
-READINGS = 304
-SEGMENTS = 8
+READINGS = 608
+SEGMENTS = 16
 FREE_SAMPLES = "tdc_free.txt"
 FREE_COLUMNS = (["v(start)", "v(xtdc.n14)"] + [f"v(c{i})" for i in range(COUNTER_BITS)] + ["v(ovf)"])
 FREE_RUN = ["ring_running_ua", "ring_points_per_ns"]

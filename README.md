@@ -33,7 +33,7 @@ controller runs in Icarus through ngspice's `d_cosim`, behind the kit's buffer c
 | `cdc_follower` | five-transistor OTA in unity gain, NMOS pair in weak inversion. Each Vref pair device is a short source-side channel under a wide drain-side channel with one gate, and the Vearly pair keeps two equal channels |
 | `cdc_mux` | transmission gates for the sensor and the 4 pF reference capacitor, and one PMOS on vcx that charging and the Vref follower share through a bus |
 | `cdc_frontend` | per branch one loaded inverter with a 168 fF cap_cmim load, a VDD-powered level shifter, a completion switch, and the NAND SR-latch delay comparator |
-| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter clocked through a clock-gating latch and a Schmitt trigger, sticky overflow, 388 transistors |
+| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter clocked through a clock-gating latch and a Schmitt trigger, sticky overflow, keepers that hold the count from the stop to the clear, 439 transistors |
 
 The TDC's outputs q0 to q14 are the inverse of the ring levels that its flip-flops sample. They rest
 low from the clear until the stop edge and move only at these two edges, so the controller's inputs
@@ -61,32 +61,31 @@ READINGS parameter (4 or 8).
 ## Results
 
 The figures below come from `signoff run signoff/cdc.toml` in a CI run (`.ci/run`) of commit
-b63cef5 on a clean clone, which took 73 minutes on 8 cores. It ended SIGNOFF FAIL on one stale
-pending row (conversion_time, which it met), since removed. Later commits lower the tdc bench's
-priority, which the run had by hand, and change documents and `signoff/pending`. Every figure is
-from schematic simulation with estimated wire loads. No block is drawn yet and the behavioural
-model is not built, so no figure comes from an extracted layout or the model. Where two values
-share a cell, they are at 2 pF and 8 pF of load.
+b63cef5 on a clean clone, which took 73 minutes on 8 cores, except the TDC rows and the
+converter's rows at ff_hot. Those come from `signoff sim` runs of the TDC with its counter keepers
+(`doc/records.rst`, TDC counter hold), whose tdc bench reads each reading where the controller
+samples it, over two ring turns. Every figure is from schematic simulation with estimated wire
+loads. No block is drawn yet and the behavioural model is not built, so no figure comes from an
+extracted layout or the model. Where two values share a cell, they are at 2 pF and 8 pF of load.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function, code at 5 pF (counts) | 5 to 40 | 12.508 | 11.535 | 0 (all zeros) | open at ff_hot |
-| inl (% of range) | at most 1 | 0.174 | 0.347 | no figure | open at ff_hot, schematic |
-| conversion_time at 8 pF (us) | at most 40 | 18.15 | 17.75 | 17.35 | met |
+| function, code at 5 pF (counts) | 5 to 40 | 12.508 | 11.535 | 13.660 | met |
+| inl (% of range) | at most 1 | 0.174 | 0.347 | 0.216 | met on the schematic front end |
+| conversion_time at 8 pF (us) | at most 40 | 18.15 | 17.75 | 18.95 | met |
 | power (uW) | at most 60 | 36.7 analog only | | | open, logic share not measured |
 | pm_vref (deg) | at least 50 | 67.7 / 64.8 | 67.7 / 64.7 | 67.8 / 64.9 | met |
 | pm_vearly (deg) | at least 50 | 69.3 / 75.3 | 69.3 / 74.9 | 69.1 / 75.4 | met |
-| tdc_dnl (LSB) | at most 0.7 | 0.172 | 0.176 | 0.407 | met |
+| tdc_dnl (LSB) | at most 0.7 | 0.178 | 0.176 | 0.412 | met |
 | tdc_monotonic (steps back) | 0 | 0 | 0 | 0 | met |
 | refcap | at most 1% | refcap bench not built | | | open |
 | resolution at 5 pF (fF rms) | at most 8 | model not built | | | open, expected to fail |
 | monotonic, model_agreement, logic and flow rows | see the specification | not built | | | open |
 
-The 5 pF conversion at ff_hot calibrated on four edges 6.1 ns apart, as the 2 pF one did, yet
-ended with the code of a calibration without a valid reading, because the TDC counter's upper bits
-toggled about 70 ns after each stop (`doc/failures.rst`). The codes at
-2 and 8 pF were 6.363 and 18.695 at tt, 5.949 and 17.199 at ss_cold, and 6.910 and 16.957 at
-ff_hot.
+The codes at 2 and 8 pF were 6.363 and 18.695 at tt, 5.949 and 17.199 at ss_cold, and 6.910 and
+20.469 at ff_hot. At ff, 1.08 V and 85 C the linearity bench gave 6.914, 13.691 and 20.504, with
+an INL of 0.129%. The tt and ss_cold conversions ran with the TDC before its counter keepers, whose
+readings held there.
 
 The design's own rows:
 
@@ -167,8 +166,8 @@ iterate. That is a simulator fault, and such a run gives no figure (`doc/failure
 Everything not met or not built stands in `signoff/pending`, which CI prints. The main ones are
 listed here.
 
-- The 5 pF conversion at ff_hot ends with all zeros, because the TDC counter's upper bits do not
-  hold their state for the 170 ns between the stop and the sample there (`doc/failures.rst`).
+- The TDC has 439 transistors against the plan's 400, because its counter needs keepers to hold
+  the count from the stop to the clear at ff_hot (`doc/failures.rst`).
 - A 5 pF conversion costs about 29 CPU-minutes at tt against a budget of 12. ngspice holds its
   truncation tolerance at 1 in any deck with XSPICE devices, which doubles the ring's timepoints,
   and the decks need a 1 ns maximum step, trtol 0.5 and edge watches to keep clear of ngspice's NaN
