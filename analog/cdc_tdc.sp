@@ -83,7 +83,7 @@ xn4 q second vss vss sg13_lv_nmos w=0.6u l=0.13u
 * and the precharge node follows it, and carry always has a weak inverter back from q. The input node's
 * pull-down keeper is gated by the node's own inverse, so that it is off while the stage evaluates a
 * high input node.
-.subckt cdc_tdc_toggle clock clockb clear q carry vdd vss
+.subckt cdc_tdc_toggle clock clockb clear clearb q carry vdd vss
 * input stage, transparent while clock is low
 xp1 up1 carry vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xp2 first clock up1 vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -94,6 +94,8 @@ xpfi firstb first vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xnfi firstb first vss vss sg13_lv_nmos w=0.15u l=0.13u
 xkn1 first firstb low2 vss sg13_lv_nmos w=0.15u l=2u
 xkp1 first second vdd vdd sg13_lv_pmos w=0.15u l=1u
+* clear sets the input node high, or its keepers fight while clear holds the precharge node low
+xpc first clearb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * precharge stage
 xp3 second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xn2 second first low2 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -256,13 +258,13 @@ xnr1 corr latchb vss vss sg13_lv_nmos w=0.42u l=0.13u
 xnr2 corr hitb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * Turn counter
-xc0 count shout clear c0 carry0 vdd vss cdc_tdc_toggle
-xc1 carry0 c0 clear c1 carry1 vdd vss cdc_tdc_toggle
-xc2 carry1 c1 clear c2 carry2 vdd vss cdc_tdc_toggle
-xc3 carry2 c2 clear c3 carry3 vdd vss cdc_tdc_toggle
-xc4 carry3 c3 clear c4 carry4 vdd vss cdc_tdc_toggle
-xc5 carry4 c4 clear c5 carry5 vdd vss cdc_tdc_toggle
-xc6 carry5 c5 clear c6 carry6 vdd vss cdc_tdc_toggle
+xc0 count shout clear clearb c0 carry0 vdd vss cdc_tdc_toggle
+xc1 carry0 c0 clear clearb c1 carry1 vdd vss cdc_tdc_toggle
+xc2 carry1 c1 clear clearb c2 carry2 vdd vss cdc_tdc_toggle
+xc3 carry2 c2 clear clearb c3 carry3 vdd vss cdc_tdc_toggle
+xc4 carry3 c3 clear clearb c4 carry4 vdd vss cdc_tdc_toggle
+xc5 carry4 c4 clear clearb c5 carry5 vdd vss cdc_tdc_toggle
+xc6 carry5 c5 clear clearb c6 carry6 vdd vss cdc_tdc_toggle
 
 * Sticky overflow
 * Discharged while c6 is high and read out once it falls, on the wrap from 127 to 0. The keepers hold the

@@ -366,8 +366,16 @@ Counter bits lost after the stop at ff_hot
    With stops at 0.5 to 85.5 turns and 300 ns of hold, every counter and overflow node then stayed
    within 7 mV of its rail at ff_hot, and no reading moved at ff_hot or ss_cold. With stops from
    0.7 to 120 ns after the start, every node stayed within 11 mV of its rail and no reading moved
-   at tt, 1.32 V and 85 C, at ff, 1.08 V and 85 C and at ff_hot with worst-case passives. The TDC
-   now has 439 transistors, 51 of them for the keepers, over the plan's 400.
+   at tt, 1.32 V and 85 C, at ff, 1.08 V and 85 C and at ff_hot with worst-case passives.
+
+   The CI run of commit 876adbf, with that stage, converted at every corner but gave 54.96 uW of
+   analog power at tt against 36.7 uW before. The TDC drew 33 uA while cleared, against 0.02 uA
+   with the dynamic counter (scratch copy of the tdc bench's deck at tt, 300 ns after the clear).
+   Clear holds the precharge node low, and a stage whose input node was low kept it low through
+   its latch while the PMOS keeper under the precharge node pulled it up, so the input node sat at
+   0.27 V with both keepers on. Clear now also sets the input node high, which leaves every node of
+   a cleared stage in agreement, and the TDC draws 0.02 uA while cleared. The TDC now has 446
+   transistors, 58 of them for the keepers and the clear, over the plan's 400.
 
    With the keepers the tdc bench's operating point failed at tt and ss_cold, and it converged when
    any one kind of keeper was left out, so the DC solution of the TDC's latches had no margin even

@@ -787,16 +787,16 @@ kept counter went with ``TDC_PARALLEL_RUNS=2``, four corners side by side.
      -
      -
      - 1859 until the stop
-   * - Keepers (kept)
+   * - Keepers and clear of the input node (kept)
      - tt
      - 608 readings, 1 to 72
-     - 0.178
+     - 0.174
      - 0
      - 1
      - 53.39
      - 206.6
      - 0
-     - 3566
+     - 4262
    * -
      - ss_cold
      - 608 readings, 0 to 71
@@ -804,19 +804,19 @@ kept counter went with ``TDC_PARALLEL_RUNS=2``, four corners side by side.
      - 0
      - 1
      - 83.10
-     - 321.8
+     - 321.7
      - 0
-     - 3694
+     - 4247
    * -
      - ff_hot
      - 608 readings, 2 to 73
      - 0.412
      - 0
      - 1
-     - 39.23
+     - 39.22
      - 151.7
      - 0
-     - 3449
+     - 4061
    * -
      - ff_lv_hot
      - 608 readings, 1 to 72
@@ -826,10 +826,13 @@ kept counter went with ``TDC_PARALLEL_RUNS=2``, four corners side by side.
      - 55.13
      - 213.3
      - 0
-     - 3242
+     - 3795
 
-The free ring of the kept counter draws 325, 219, 488 and 299 uA at tt, ss_cold, ff_hot and
-ff_lv_hot while it runs, and takes 101, 67, 126 and 84 timepoints a nanosecond.
+The kept runs shared the cores with five scratch runs, which raised their CPU seconds. The free ring
+of the kept counter draws 323, 219, 479 and 295 uA at tt, ss_cold, ff_hot and ff_lv_hot while it
+runs, and takes 101, 67, 126 and 84 timepoints a nanosecond. Cleared, the TDC draws 0.02 uA at tt
+and 0.46 uA at ff_hot (scratch copy of the deck, 300 ns after the clear), where the keepers without
+the clear of the input node drew 33 uA at tt.
 
 The linearity bench at ff_hot and at ff, 1.08 V and 85 C (``signoff sim signoff/cdc.toml linearity
 --corner ff_hot`` and ``signoff sim sweeps/crossings.toml linearity --corner ff_lv_hot``,
@@ -850,7 +853,7 @@ schematic, three runs side by side each):
      - no figure (50)
      - 10.35, the time of a code of all zeros
      - 715, 1016, 881
-   * - Keepers (kept)
+   * - Keepers, without the clear of the input node
      - ff_hot
      - 6.910, 13.660, 20.469
      - 0.216
@@ -866,7 +869,7 @@ schematic, three runs side by side each):
 The hold of every counter and overflow node was also run in a scratch copy of the tdc bench's deck,
 not kept in the repository. It had nine readings with stops at 0.5 to 85.5 turns of the free ring,
 each held for 300 ns, and the kept counter's nodes stayed within 7 mV of their rails at ff_hot and
-ss_cold and within 11 mV at tt with 1.32 V and 85 C, at ff_lv_hot and at ff_hot with worst-case
+ss_cold, and within 11 mV at tt with 1.32 V and 85 C, at ff_lv_hot and at ff_hot with worst-case
 passives (stops from 0.7 to 120 ns there). No reading moved at any of them. The counter of commit
 98a3223 in the same deck at ff_hot moved 6 of 8 readings within 300 ns.
 

@@ -33,7 +33,7 @@ controller runs in Icarus through ngspice's `d_cosim`, behind the kit's buffer c
 | `cdc_follower` | five-transistor OTA in unity gain, NMOS pair in weak inversion. Each Vref pair device is a short source-side channel under a wide drain-side channel with one gate, and the Vearly pair keeps two equal channels |
 | `cdc_mux` | transmission gates for the sensor and the 4 pF reference capacitor, and one PMOS on vcx that charging and the Vref follower share through a bus |
 | `cdc_frontend` | per branch one loaded inverter with a 168 fF cap_cmim load, a VDD-powered level shifter, a completion switch, and the NAND SR-latch delay comparator |
-| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter clocked through a clock-gating latch and a Schmitt trigger, sticky overflow, keepers that hold the count from the stop to the clear, 439 transistors |
+| `cdc_tdc` | 15-stage NAND gated ring, 15 sampling flip-flops clocked by the stop edge, 7-bit turn counter clocked through a clock-gating latch and a Schmitt trigger, sticky overflow, keepers that hold the count from the stop to the clear, 446 transistors |
 
 The TDC's outputs q0 to q14 are the inverse of the ring levels that its flip-flops sample. They rest
 low from the clear until the stop edge and move only at these two edges, so the controller's inputs
@@ -76,7 +76,7 @@ extracted layout or the model. Where two values share a cell, they are at 2 pF a
 | power (uW) | at most 60 | 36.7 analog only | | | open, logic share not measured |
 | pm_vref (deg) | at least 50 | 67.7 / 64.8 | 67.7 / 64.7 | 67.8 / 64.9 | met |
 | pm_vearly (deg) | at least 50 | 69.3 / 75.3 | 69.3 / 74.9 | 69.1 / 75.4 | met |
-| tdc_dnl (LSB) | at most 0.7 | 0.178 | 0.176 | 0.412 | met |
+| tdc_dnl (LSB) | at most 0.7 | 0.174 | 0.176 | 0.412 | met |
 | tdc_monotonic (steps back) | 0 | 0 | 0 | 0 | met |
 | refcap | at most 1% | refcap bench not built | | | open |
 | resolution at 5 pF (fF rms) | at most 8 | model not built | | | open, expected to fail |
@@ -166,7 +166,7 @@ iterate. That is a simulator fault, and such a run gives no figure (`doc/failure
 Everything not met or not built stands in `signoff/pending`, which CI prints. The main ones are
 listed here.
 
-- The TDC has 439 transistors against the plan's 400, because its counter needs keepers to hold
+- The TDC has 446 transistors against the plan's 400, because its counter needs keepers to hold
   the count from the stop to the clear at ff_hot (`doc/failures.rst`).
 - A 5 pF conversion costs about 29 CPU-minutes at tt against a budget of 12. ngspice holds its
   truncation tolerance at 1 in any deck with XSPICE devices, which doubles the ring's timepoints,
